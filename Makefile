@@ -1,0 +1,61 @@
+# Holdbank build
+
+LEAVES := sampling_array readout_amp delay_chain phase_detector
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all setup netlists schematics rtl test signoff capture clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# draw each leaf from its generator
+schematics: $(LEAVES:%=xschem/%.sch)
+
+xschem/%.sch: xschem/%.py xschem/sheet.py
+	python3 $<
+
+# netlist each leaf with xschem
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem -N $*.spice $*.sch
+	@test -s $@
+
+# set up a fresh machine
+setup:
+	bash tools/setup.sh
+
+# run the pytest suite, then the whole sign-off
+test: setup all
+	python3 -m pytest -q tests
+	$(MAKE) signoff
+
+# sign off every configuration, then list what is open
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	python3 scripts/bench_times.py build/signoff; \
+	exit $$status
+
+# capture a sine with the whole channel at typical
+capture: setup all
+	signoff sim signoff/holdbank.toml capture --corner tt -D worker=capture
+	python3 scripts/plot_capture.py build/signoff/holdbank-capture.sim.capture/spec doc/capture.png
+
+clean:
+	rm -rf build
+
+# compile the sequencer for d_cosim
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+# array with a smaller cell 16, for the transfer bench
+netlists: build/xschem/sampling_array_small.spice
+
+build/xschem/sampling_array_small.spice: build/xschem/sampling_array.spice scripts/small_cap.py
+	python3 scripts/small_cap.py $< $@

@@ -1,0 +1,84 @@
+* whole-channel capture of a 50 MHz sine at 1 GS/s
+
+.include $ROOT/design/holdbank.spice
+
+* supplies and references
+* The host's drivers have a supply of their own, so power counts the channel alone.
+Vdd vdd 0 {vdd}
+Vhost vhost 0 {vdd}
+Vref ref_src 0 0.6
+Rvb ref_src vb 10
+Rvc ref_src vc 10
+Ibias 0 ibias 10u
+
+* input sine from a 50 ohm source
+.param sine_f=50e6 sine_a=0.28 sine_phase=2.013
+Vsine sine_src 0 sin(0.9 {sine_a} {sine_f} 0 0 {sine_phase*180/3.14159265})
+Rsine sine_src vin 50
+
+* host logic through kit buffers
+* 24 pairs at 20 MHz from 60 ns, the last one the capture, then 17 reads from 1400 ns.
+* One more pair is sent during the fifth read, where wr_en must keep it from the chain.
+Venable enable_src 0 pwl(0 0 40n 0 40.1n {vdd})
+Vain_pairs ain_src ain_extra pulse(0 {vdd} 60n 100p 100p 3.9n 50n 24)
+Vain_extra ain_extra 0 pulse(0 {vdd} 1850n 100p 100p 3.9n 1u 1)
+Varef_pairs aref_src aref_extra pulse(0 {vdd} 80n 100p 100p 3.9n 50n 24)
+Varef_extra aref_extra 0 pulse(0 {vdd} 1870n 100p 100p 3.9n 1u 1)
+Vrd rd_src 0 pulse(0 {vdd} 1400n 100p 100p 20n 100n 17)
+xbuf_enable enable_src 0 0 vhost vhost enable sky130_fd_sc_hd__buf_2
+xbuf_ain ain_src 0 0 vhost vhost a_in sky130_fd_sc_hd__buf_2
+xbuf_aref aref_src 0 0 vhost vhost a_ref sky130_fd_sc_hd__buf_2
+xbuf_rd rd_src 0 0 vhost vhost rd_clk sky130_fd_sc_hd__buf_2
+
+* channel with 2 pF on out
+xdut vin vb vc ibias enable a_in a_ref rd_clk out lock_done vdd 0 holdbank
+Cout out 0 2p
+xlock lock_done 0 0 vhost vhost lock_seen sky130_fd_sc_hd__buf_2
+
+.control
+save v(out) v(rd_clk) v(xdut.x_amp.rst) v(xdut.x_array.rd1) v(xdut.x_array.rd2) v(xdut.x_array.rd3) v(xdut.x_array.rd4) v(xdut.x_array.rd5) v(xdut.x_array.rd6) v(xdut.x_array.rd7) v(xdut.x_array.rd8) v(xdut.x_array.rd9) v(xdut.x_array.rd10) v(xdut.x_array.rd11) v(xdut.x_array.rd12) v(xdut.x_array.rd13) v(xdut.x_array.rd14) v(xdut.x_array.rd15) v(xdut.x_array.rd16) v(xdut.wr1) v(xdut.wr6) v(xdut.wr16) v(lock_done) i(vdd) v(vdd)
+tran 20p 3050n
+meas tran t_lock when v(lock_done)=0.9 rise=1
+meas tran t_capture when v(xdut.wr1)=0.9 fall=1 td=1200n
+meas tran t_cell1 when v(xdut.wr1)=0.9 fall=1 td=1200n
+meas tran t_cell16 when v(xdut.wr16)=0.9 fall=1 td=1200n
+meas tran wr_read_max_v max v(xdut.wr6) from=1405n to=3000n
+meas tran sine_freq param='sine_f'
+meas tran sine_amp param='sine_a'
+meas tran sine_phase param='sine_phase'
+
+* power in each mode
+meas tran i_calibration avg i(vdd) from=100n to=1000n
+meas tran i_capture avg i(vdd) from=1160n to=1240n
+meas tran i_idle avg i(vdd) from=1260n to=1390n
+meas tran i_read avg i(vdd) from=1400n to=3000n
+meas tran supply avg v(vdd) from=100n to=3000n
+let power_calibration_mw = -i_calibration*supply*1e3
+let power_capture_mw = -i_capture*supply*1e3
+let power_idle_mw = -i_idle*supply*1e3
+let power_read_mw = -i_read*supply*1e3
+let power_mw = power_calibration_mw
+if power_capture_mw > power_mw
+  let power_mw = power_capture_mw
+end
+if power_idle_mw > power_mw
+  let power_mw = power_idle_mw
+end
+if power_read_mw > power_mw
+  let power_mw = power_read_mw
+end
+echo "power_calibration_mw = $&power_calibration_mw"
+echo "power_capture_mw = $&power_capture_mw"
+echo "power_idle_mw = $&power_idle_mw"
+echo "power_read_mw = $&power_read_mw"
+echo "power_mw = $&power_mw"
+let write_span_ns = (t_cell16 - t_cell1)*1e9
+echo "write_span_ns = $&write_span_ns"
+
+* readout waveforms for the measurement script
+set wr_singlescale
+set wr_vecnames
+wrdata readout.txt v(out) v(rd_clk) v(xdut.x_amp.rst) v(xdut.x_array.rd1) v(xdut.x_array.rd2) v(xdut.x_array.rd3) v(xdut.x_array.rd4) v(xdut.x_array.rd5) v(xdut.x_array.rd6) v(xdut.x_array.rd7) v(xdut.x_array.rd8) v(xdut.x_array.rd9) v(xdut.x_array.rd10) v(xdut.x_array.rd11) v(xdut.x_array.rd12) v(xdut.x_array.rd13) v(xdut.x_array.rd14) v(xdut.x_array.rd15) v(xdut.x_array.rd16)
+rusage cputime
+.endc
+.end

@@ -1,0 +1,87 @@
+// Holdbank sequencer
+
+`timescale 1ps / 1ps
+
+module sequencer (
+    input  logic        enable,
+    input  logic        a_ref,
+    input  logic        rd_clk,
+    input  logic        ptr_clk,
+    input  logic        early,
+    output logic [3:0]  trim,
+    output logic        cp_en,
+    output logic        hold,
+    output logic        wr_en,
+    output logic        read_mode,
+    output logic [16:1] ptr,
+    output logic        lock_done
+);
+
+    localparam int SEARCH_PAIRS = 5;   // one settling pair, then one pair per trim bit
+    localparam int LOCK_PAIRS = 16;    // servo pairs after the handover
+    localparam int READS = 17;         // rd_clk pulses per readout
+
+    logic [4:0] pairs;
+    logic [4:0] edges;
+
+    // Count the calibration pairs
+    // A pair is counted on the falling edge of a_ref, after the phase detector has latched early on its rising edge.
+    always_ff @(negedge a_ref or negedge enable) begin
+        if (!enable) begin
+            pairs <= '0;
+            trim <= 4'b1000;
+            hold <= 1'b1;
+            cp_en <= 1'b0;
+            lock_done <= 1'b0;
+        end else if (!read_mode && !lock_done) begin
+            pairs <= pairs + 5'd1;
+
+            // Settle one trim bit per pair, MSB first
+            case (pairs)
+                5'd0: trim <= 4'b1000;
+                5'd1: trim <= {~early, 3'b100};
+                5'd2: trim <= {trim[3], ~early, 2'b10};
+                5'd3: trim <= {trim[3:2], ~early, 1'b1};
+                5'd4: trim <= {trim[3:1], ~early};
+                default: ;
+            endcase
+
+            // Hand over to the servo
+            if (pairs == 5'(SEARCH_PAIRS - 1)) begin
+                hold <= 1'b0;
+                cp_en <= 1'b1;
+            end
+
+            if (pairs == 5'(SEARCH_PAIRS + LOCK_PAIRS - 1))
+                lock_done <= 1'b1;
+        end
+    end
+
+    // Enter and leave read mode on rd_clk
+    always_ff @(posedge rd_clk or negedge enable) begin
+        if (!enable) begin
+            edges <= '0;
+            read_mode <= 1'b0;
+        end else if (edges == 5'(READS - 1)) begin
+            edges <= '0;
+            read_mode <= 1'b0;
+        end else begin
+            edges <= edges + 5'd1;
+            read_mode <= 1'b1;
+        end
+    end
+
+    // Advance the read pointer
+    // ptr_clk rises only once rd_en has fallen, so a read line never overlaps the reset or its neighbour.
+    always_ff @(posedge ptr_clk or negedge enable) begin
+        if (!enable)
+            ptr <= '0;
+        else if (ptr == '0)
+            ptr <= 16'd1;
+        else
+            ptr <= ptr << 1;
+    end
+
+    assign wr_en = ~read_mode;
+
+endmodule
