@@ -12,7 +12,7 @@ Rvc ref_src vc 10
 Ibias 0 ibias 10u
 
 * input sine from a 50 ohm source
-.param sine_f=50e6 sine_a=0.28 sine_phase=2.013
+.param sine_f=50e6 sine_a=0.28 sine_phase=2.9845
 Vsine sine_src 0 sin(0.9 {sine_a} {sine_f} 0 0 {sine_phase*180/3.14159265})
 Rsine sine_src vin 50
 

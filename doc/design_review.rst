@@ -72,3 +72,85 @@ First review of the plan
      - minor
      - Budget raised to 0.7 mV rms in total, inside the 1.5 mV limit.
      - ``pedestal`` mismatch run prints every cell's offset
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan found three cases, and each was run or analysed as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After lock the host stops the pairs and waits, vctrl droops through the leakage of C_s, and the
+       first capture after a long gap is off in f_s while lock_done stays high.
+     - degrades fs_locked
+     - The longest gap between pairs and a capture is 4 us. After a longer gap the host takes enable
+       low and relocks (see C2 below).
+     - ``lock`` stops the pairs for 4 us after lock_done and includes the first pair after the gap in
+       fs_ghz
+   * - S2
+     - The read pointer was clocked by raw rd_clk, and a synthesised flip-flop can move it before rd_en
+       falls, so read line i+1 rises while M_rst is still closed.
+     - blocks function, function_typical
+     - The pointer is clocked by ptr_clk = rd_clk AND NOT rd_en, formed in transistors in readout_amp.
+     - ``capture`` prints nonoverlap_ns and read_pulses
+   * - S3
+     - A readout in reverse order, an inverted output or a wrong common gain is again a sine of the
+       written frequency, so the four-parameter fit passes it.
+     - degrades function, function_typical
+     - The capture bench also requires the fitted amplitude within 10% and the fitted phase at cell 1
+       within 0.3 rad of the written sine.
+     - pytest cases of the capture measurement with reversed, inverted, reversed and inverted, and
+       half and double gain readouts
+
+Review of the changes
+---------------------
+
+The three changes above were reviewed before they were built, by a reviewer who got only the
+specification and the changed plan and worked the cases by hand, with a numpy sine fit for the phase
+figures. Four faults were found, and the plan was changed again before any of it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With read_mode clocked by rd_clk and the pointer by ptr_clk, the first and the 17th edge race.
+       A synthesised netlist can leave the pointer at zero for read 1, so reads 2 to 16 return cells
+       1 to 15.
+     - blocks function, function_typical
+     - read_mode and the pointer are one registered sequence clocked by ptr_clk alone. Outside read
+       mode rd_en is low, so ptr_clk follows rd_clk and read_mode still rises at the first edge.
+     - ``capture`` (16 read pulses, cell order by the phase check); the logic bench, when built, with
+       ptr_clk 0 to 3 ns behind rd_clk
+   * - C2
+     - After a 100 us gap, 8 refresh pairs at a servo gain of 0.2 leave 168 ps of error, which with
+       the other budget items exceeds the 300 ps f_s limit.
+     - blocks fs_locked in use
+     - The longest gap is 4 us. After a longer gap the host takes enable low and relocks, which costs
+       21 pairs and is covered by the lock_time row.
+     - ``lock`` with a 4 us gap at every corner
+   * - C3
+     - The f_s budget still booked 20 ps of droop for 2 us while the gap rule allowed more.
+     - degrades fs_locked
+     - The budget books 40 ps of droop for a 4 us gap, 220 ps in total against 300 ps.
+     - ``lock`` prints f_s before and after the gap
+   * - C4
+     - With the sine written at 0.6 rad at cell 1, a readout that is both reversed and inverted lands
+       0.28 rad from the written phase and passes.
+     - degrades function, function_typical
+     - The sine is written at pi/2 at cell 1, referred to the measured fall of write line 1. The worst
+       errors are then 0.09 rad for a correct readout and 0.85 rad or more for any wrong one.
+     - pytest cases of the capture measurement, each at a lag of 0, 0.3 and 1 ns

@@ -5,7 +5,6 @@
 module sequencer (
     input  logic        enable,
     input  logic        a_ref,
-    input  logic        rd_clk,
     input  logic        ptr_clk,
     input  logic        early,
     output logic [3:0]  trim,
@@ -19,10 +18,8 @@ module sequencer (
 
     localparam int SEARCH_PAIRS = 5;   // one settling pair, then one pair per trim bit
     localparam int LOCK_PAIRS = 16;    // servo pairs after the handover
-    localparam int READS = 17;         // rd_clk pulses per readout
 
     logic [4:0] pairs;
-    logic [4:0] edges;
 
     // Count the calibration pairs
     // A pair is counted on the falling edge of a_ref, after the phase detector has latched early on its rising edge.
@@ -57,29 +54,22 @@ module sequencer (
         end
     end
 
-    // Enter and leave read mode on rd_clk
-    always_ff @(posedge rd_clk or negedge enable) begin
+    // Step through the readout on ptr_clk
+    // read_mode and the pointer share one clock, because a second clock would race ptr_clk at the first
+    // and the 17th edge. Outside read mode rd_en is low, so ptr_clk follows rd_clk.
+    always_ff @(posedge ptr_clk or negedge enable) begin
         if (!enable) begin
-            edges <= '0;
+            ptr <= '0;
             read_mode <= 1'b0;
-        end else if (edges == 5'(READS - 1)) begin
-            edges <= '0;
+        end else if (!read_mode) begin
+            ptr <= 16'd1;
+            read_mode <= 1'b1;
+        end else if (ptr[16]) begin
+            ptr <= '0;
             read_mode <= 1'b0;
         end else begin
-            edges <= edges + 5'd1;
-            read_mode <= 1'b1;
-        end
-    end
-
-    // Advance the read pointer
-    // ptr_clk rises only once rd_en has fallen, so a read line never overlaps the reset or its neighbour.
-    always_ff @(posedge ptr_clk or negedge enable) begin
-        if (!enable)
-            ptr <= '0;
-        else if (ptr == '0)
-            ptr <= 16'd1;
-        else
             ptr <= ptr << 1;
+        end
     end
 
     assign wr_en = ~read_mode;

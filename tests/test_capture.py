@@ -93,16 +93,29 @@ def test_noise_gives_its_rms():
     assert 0.8e-3 < fit["residual_rms"] < 1.0e-3
 
 
+# The capture writes the sine at pi/2 at cell 1, where a reversed and inverted readout still lands far off.
+WRITTEN = 0.9 + 0.25 * np.sin(2 * math.pi * 0.05 * np.arange(16) + math.pi / 2)
+
+
 @pytest.mark.parametrize("name, values", [
-    ("reversed", VALUES[::-1]),
-    ("inverted", 1.8 - VALUES),
-    ("half gain", 0.9 + (VALUES - 0.9) / 2),
-    ("double gain", 0.9 + (VALUES - 0.9) * 2),
+    ("reversed", WRITTEN[::-1]),
+    ("inverted", 1.8 - WRITTEN),
+    ("reversed and inverted", 1.8 - WRITTEN[::-1]),
+    ("half gain", 0.9 + (WRITTEN - 0.9) / 2),
+    ("double gain", 0.9 + (WRITTEN - 0.9) * 2),
 ])
-def test_wrong_readouts_miss_amplitude_or_phase(name, values):
+@pytest.mark.parametrize("lag", [0.0, 0.3e-9, 1e-9])
+def test_wrong_readouts_miss_amplitude_or_phase(name, values, lag):
+    """lag is a delay of the true sampling instants against write line 1, which shifts the written phase."""
     fit = capture.fit_sine(values, 0.05)
     assert fit["residual_rms"] < 1e-6
-    assert capture.judge_fit(fit, 0.25, 0.6)[2], name
+    assert capture.judge_fit(fit, 0.25, math.pi / 2 - 2 * math.pi * 50e6 * lag)[2], name
+
+
+@pytest.mark.parametrize("lag", [0.0, 0.3e-9])
+def test_correct_readout_passes_with_a_small_lag(lag):
+    fit = capture.fit_sine(WRITTEN, 0.05)
+    assert capture.judge_fit(fit, 0.25, math.pi / 2 - 2 * math.pi * 50e6 * lag)[2] == []
 
 
 def test_garbled_values_fail():
