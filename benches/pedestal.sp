@@ -33,10 +33,14 @@ x_chain a_in 0 wr_en vctrl trim0 trim1 trim2 trim3 nbias wr1 wr2 wr3 wr4 wr5 wr6
 x_seq enable 0 rd_clk ptr_clk 0 trim0 trim1 trim2 trim3 cp_en hold wr_en read_mode ptr1 ptr2 ptr3 ptr4 ptr5 ptr6 ptr7 ptr8 ptr9 ptr10 ptr11 ptr12 ptr13 ptr14 ptr15 ptr16 lock_done vdd 0 sequencer_io
 Cout out 0 2p
 
+* solve with KLU, several times faster on the whole channel
+* A tight reltol keeps integration error well under the 0.1 mV that the cell figures resolve.
+.option klu reltol=1e-4
+
 .control
-save v(out) v(rd_clk)
-tran 20p 1920n
-meas tran level_v param='level'
+save v(out) v(rd_clk) v(vin)
+tran 100p 1920n
+meas tran level_v avg v(vin) from=60n to=100n
 set wr_singlescale
 set wr_vecnames
 wrdata readout.txt v(out) v(rd_clk)

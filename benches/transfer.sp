@@ -46,14 +46,18 @@ x_array_small vin vc out_small rbus_small wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr
 x_amp_small vb rbus_small out_small rd_clk read_mode rd_en_small ptr_clk_small ibias_small nbias_small vdd 0 readout_amp
 Cout_small out_small 0 2p
 
+* solve with KLU, several times faster on the whole channel
+* A tight reltol keeps integration error well under the 0.1 mV that the cell figures resolve.
+.option klu reltol=1e-4
+
 .control
-save v(out) v(out_small) v(rd_clk)
-tran 20p 9.52u
-meas tran level1_v param='level1'
-meas tran level2_v param='level2'
-meas tran level3_v param='level3'
-meas tran level4_v param='level4'
-meas tran level5_v param='level5'
+save v(out) v(out_small) v(rd_clk) v(vin)
+tran 100p 9.52u
+meas tran level1_v avg v(vin) from=60n to=100n
+meas tran level2_v avg v(vin) from=1960n to=2000n
+meas tran level3_v avg v(vin) from=3860n to=3900n
+meas tran level4_v avg v(vin) from=5760n to=5800n
+meas tran level5_v avg v(vin) from=7660n to=7700n
 set wr_singlescale
 set wr_vecnames
 wrdata readout.txt v(out) v(rd_clk)

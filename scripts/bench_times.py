@@ -7,14 +7,14 @@ from collections import defaultdict
 from pathlib import Path
 
 
-def bench_times(root):
+def bench_times(folders):
     """{(configuration, bench): [seconds, runs]} from the time that each deck's rusage line reports.
 
     ngspice here reports elapsed time only. Every run has one thread, so it equals the run's CPU time
     while no core is oversubscribed.
     """
     found = defaultdict(lambda: [0.0, 0])
-    for log in Path(root).glob("*/spec/*/*/run.log"):
+    for log in (log for folder in folders for log in Path(folder).glob("spec/*/*/run.log")):
         configuration, bench = log.parts[-5], log.parts[-3]
         match = re.search(r"Total elapsed time \(seconds\) = ([\d.]+)", log.read_text(errors="replace"))
         if not match:
@@ -25,7 +25,7 @@ def bench_times(root):
 
 
 if __name__ == "__main__":
-    times = bench_times(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
+    times = bench_times(sys.argv[1:])
     if not times:
         raise SystemExit("bench_times: no bench logs found")
     print("== ngspice time per bench (one thread a run)")

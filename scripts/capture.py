@@ -100,7 +100,7 @@ def main():
     print("capture: reading the readout waveforms", file=sys.stderr)
     waves = read_wrdata(folder / "readout.txt")
     logged = read_log_values(folder / "run.log")
-    for name in ("t_cell1", "sine_freq", "sine_amp", "sine_phase", "t_lock", "t_capture"):
+    for name in ("t_cell1", "sine_freq", "sine_amp", "sine_phase_rad", "t_lock", "t_capture"):
         if name not in logged or not math.isfinite(logged[name]):
             raise MeasureError(f"run.log has no value {name}")
     time = waves["time"]
@@ -112,7 +112,7 @@ def main():
 
     # compare with the written sine at the sampling instant of cell 1
     frequency = logged["sine_freq"]
-    written_phase = wrap(2 * math.pi * frequency * logged["t_cell1"] + logged["sine_phase"])
+    written_phase = wrap(2 * math.pi * frequency * logged["t_cell1"] + logged["sine_phase_rad"])
     fit = fit_sine(values, frequency * 1e-9)
     amplitude_error, phase_error, misses = judge_fit(fit, logged["sine_amp"], written_phase)
 

@@ -28,7 +28,7 @@ def main(folder, target):
     # written input over the burst
     t1 = logged["t_cell1"]
     time = np.linspace(t1 - 2e-9, t1 + 17e-9, 400)
-    written = 0.9 + logged["sine_amp"] * np.sin(2 * math.pi * logged["sine_freq"] * time + logged["sine_phase"])
+    written = 0.9 + logged["sine_amp"] * np.sin(2 * math.pi * logged["sine_freq"] * time + logged["sine_phase_rad"])
     instants = t1 + np.arange(CELLS) * 1e-9
 
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)

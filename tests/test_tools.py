@@ -33,7 +33,7 @@ def test_bench_times_add_up(tmp_path):
         folder = tmp_path / "holdbank-ci" / "spec" / "readout" / corner
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(f"x = 1\nTotal elapsed time (seconds) = {seconds} \n")
-    times = bench_times.bench_times(tmp_path)
+    times = bench_times.bench_times([tmp_path / "holdbank-ci"])
     assert times["holdbank-ci", "readout"] == [3.5, 2]
 
 
@@ -42,7 +42,7 @@ def test_bench_times_need_the_line(tmp_path):
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("x = 1\n")
     with pytest.raises(SystemExit):
-        bench_times.bench_times(tmp_path)
+        bench_times.bench_times([tmp_path / "holdbank-ci"])
 
 
 def test_wrdata_names_are_shortened(tmp_path):
