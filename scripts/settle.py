@@ -63,7 +63,7 @@ def final_value(time, out, window, average):
 
 
 def settle_time(time, out, window, reference, band):
-    """Time after the window start until out stays within band of reference; the window length if it never does."""
+    """Time after the window start until out stays within band of reference, or the window length if it never does."""
     start, end = window
     mask = (time >= start) & (time <= end)
     t, error = time[mask], np.abs(out[mask] - reference)
@@ -109,10 +109,12 @@ def analyse(time, copies, references, band=0.5e-3, average=10e-9, least_step=0.2
 
     references holds, for each read of the first copy, the (copy, read) whose final value is its long-reset value.
     """
+    # find the reads of every copy
     windows = [reads(time, clock) for out, clock in copies]
     out = copies[0][0]
     if len(windows[0]) != len(references):
         raise ValueError(f"found {len(windows[0])} reads, expected {len(references)}")
+    # hold each read of the first copy to its reference
     settle, slew, rate, tau = [], [], [], []
     for number, (window, (copy, source)) in enumerate(zip(windows[0], references), start=1):
         if not 0 <= copy < len(copies) or not 1 <= source <= len(windows[copy]):
@@ -140,6 +142,7 @@ def main(argv=None):
     parser.add_argument("--band", type=float, default=0.5e-3, help="settling band in volts")
     args = parser.parse_args(argv)
 
+    # locate the data written by the deck
     if args.data:
         path = Path(args.data)
     else:

@@ -16,7 +16,7 @@ TAU = 5e-9
 
 
 def synthetic(finals, taus, offsets=None, period=100e-9, high=20e-9):
-    """rd_clk with one read per final value; out settles exponentially from vb to each final."""
+    """rd_clk with one read per final value, and out settling exponentially from vb to each final."""
     offsets = offsets or [0.0] * len(finals)
     time = np.arange(0, period * len(finals) + high, STEP)
     clock = np.full_like(time, 1.8)
