@@ -53,8 +53,8 @@ First review of the plan
        overlap and discharge the cell.
      - blocks function, function_typical
      - Non-overlap generator in transistors; read line = pointer AND rd_en in the array.
-     - ``capture`` prints nonoverlap_ns and read_pulses; the planted fault ``no_miller`` is aimed at
-       the amplifier, see below
+     - ``capture`` prints nonoverlap_ns and read_pulses, and fails the function rows when the gap is
+       under 1 ns or the count is not 16
    * - R7
      - An A_in during a read overwrites cells k+1 to 16, and a missing A_ref lets the PFD pump until
        the next one.
