@@ -41,8 +41,8 @@ signoff: all
 
 # capture a sine with the whole channel at typical
 capture: setup all
-	signoff sim signoff/holdbank.toml capture --corner tt -D worker=capture
-	python3 scripts/plot_capture.py build/signoff/holdbank-capture.sim.capture/spec doc/capture.png
+	@status=0; signoff sim signoff/holdbank.toml capture --corner tt -D worker=capture || status=$$?; \
+	python3 scripts/plot_capture.py build/signoff/holdbank-capture.sim.capture/spec build/capture.png && exit $$status
 
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
 * cell transfer over five input levels
 
-.include $ROOT/design/sequencer.spice
 .include $ROOT/build/xschem/sampling_array_small.spice
 
 * supplies and references
@@ -22,36 +21,79 @@ Rlevel level_src vin 50
 
 * host logic through kit buffers
 * One capture per level, each followed by 17 reads.
-Venable enable_src 0 pwl(0 0 20n 0 20.1n {vdd})
 Vain ain_src 0 pulse(0 {vdd} 100n 100p 100p 3.9n 1.9u 5)
 Vrd1 rd_src rd2 pulse(0 {vdd} 200n 100p 100p 20n 100n 17)
 Vrd2 rd2 rd3 pulse(0 {vdd} 2.1u 100p 100p 20n 100n 17)
 Vrd3 rd3 rd4 pulse(0 {vdd} 4.0u 100p 100p 20n 100n 17)
 Vrd4 rd4 rd5 pulse(0 {vdd} 5.9u 100p 100p 20n 100n 17)
 Vrd5 rd5 0 pulse(0 {vdd} 7.8u 100p 100p 20n 100n 17)
-xbuf_enable enable_src 0 0 vhost vhost enable sky130_fd_sc_hd__buf_2
 xbuf_ain ain_src 0 0 vhost vhost a_in sky130_fd_sc_hd__buf_2
 xbuf_rd rd_src 0 0 vhost vhost rd_clk sky130_fd_sc_hd__buf_2
 
-* array, amplifier, chain and sequencer
+* sequencer outputs from the host, through kit buffers
+* read_mode rises just after the first rd_clk edge and falls just after the 17th. Each pointer bit
+* moves 5 ns after an rd_clk edge, once rd_en has fallen, as ptr_clk would move it.
+Vread_mode read_mode_src 0 pulse(0 {vdd} 201n 100p 100p 1600n 1.9u 5)
+xbuf_read_mode read_mode_src 0 0 vhost vhost read_mode sky130_fd_sc_hd__buf_2
+xinv_wr_en read_mode_src 0 0 vhost vhost wr_en sky130_fd_sc_hd__inv_2
+Vptr1 ptr1_src 0 pulse(0 {vdd} 205n 100p 100p 99.8n 1.9u 5)
+xbuf_ptr1 ptr1_src 0 0 vhost vhost ptr1 sky130_fd_sc_hd__buf_2
+Vptr2 ptr2_src 0 pulse(0 {vdd} 305n 100p 100p 99.8n 1.9u 5)
+xbuf_ptr2 ptr2_src 0 0 vhost vhost ptr2 sky130_fd_sc_hd__buf_2
+Vptr3 ptr3_src 0 pulse(0 {vdd} 405n 100p 100p 99.8n 1.9u 5)
+xbuf_ptr3 ptr3_src 0 0 vhost vhost ptr3 sky130_fd_sc_hd__buf_2
+Vptr4 ptr4_src 0 pulse(0 {vdd} 505n 100p 100p 99.8n 1.9u 5)
+xbuf_ptr4 ptr4_src 0 0 vhost vhost ptr4 sky130_fd_sc_hd__buf_2
+Vptr5 ptr5_src 0 pulse(0 {vdd} 605n 100p 100p 99.8n 1.9u 5)
+xbuf_ptr5 ptr5_src 0 0 vhost vhost ptr5 sky130_fd_sc_hd__buf_2
+Vptr6 ptr6_src 0 pulse(0 {vdd} 705n 100p 100p 99.8n 1.9u 5)
+xbuf_ptr6 ptr6_src 0 0 vhost vhost ptr6 sky130_fd_sc_hd__buf_2
+Vptr7 ptr7_src 0 pulse(0 {vdd} 805n 100p 100p 99.8n 1.9u 5)
+xbuf_ptr7 ptr7_src 0 0 vhost vhost ptr7 sky130_fd_sc_hd__buf_2
+Vptr8 ptr8_src 0 pulse(0 {vdd} 905n 100p 100p 99.8n 1.9u 5)
+xbuf_ptr8 ptr8_src 0 0 vhost vhost ptr8 sky130_fd_sc_hd__buf_2
+Vptr9 ptr9_src 0 pulse(0 {vdd} 1005n 100p 100p 99.8n 1.9u 5)
+xbuf_ptr9 ptr9_src 0 0 vhost vhost ptr9 sky130_fd_sc_hd__buf_2
+Vptr10 ptr10_src 0 pulse(0 {vdd} 1105n 100p 100p 99.8n 1.9u 5)
+xbuf_ptr10 ptr10_src 0 0 vhost vhost ptr10 sky130_fd_sc_hd__buf_2
+Vptr11 ptr11_src 0 pulse(0 {vdd} 1205n 100p 100p 99.8n 1.9u 5)
+xbuf_ptr11 ptr11_src 0 0 vhost vhost ptr11 sky130_fd_sc_hd__buf_2
+Vptr12 ptr12_src 0 pulse(0 {vdd} 1305n 100p 100p 99.8n 1.9u 5)
+xbuf_ptr12 ptr12_src 0 0 vhost vhost ptr12 sky130_fd_sc_hd__buf_2
+Vptr13 ptr13_src 0 pulse(0 {vdd} 1405n 100p 100p 99.8n 1.9u 5)
+xbuf_ptr13 ptr13_src 0 0 vhost vhost ptr13 sky130_fd_sc_hd__buf_2
+Vptr14 ptr14_src 0 pulse(0 {vdd} 1505n 100p 100p 99.8n 1.9u 5)
+xbuf_ptr14 ptr14_src 0 0 vhost vhost ptr14 sky130_fd_sc_hd__buf_2
+Vptr15 ptr15_src 0 pulse(0 {vdd} 1605n 100p 100p 99.8n 1.9u 5)
+xbuf_ptr15 ptr15_src 0 0 vhost vhost ptr15 sky130_fd_sc_hd__buf_2
+Vptr16 ptr16_src 0 pulse(0 {vdd} 1705n 100p 100p 99.8n 1.9u 5)
+xbuf_ptr16 ptr16_src 0 0 vhost vhost ptr16 sky130_fd_sc_hd__buf_2
+* trim code 1000
+xbuf_trim3 vhost 0 0 vhost vhost trim3 sky130_fd_sc_hd__buf_2
+xbuf_trim0 0 0 0 vhost vhost trim0 sky130_fd_sc_hd__buf_2
+xbuf_trim1 0 0 0 vhost vhost trim1 sky130_fd_sc_hd__buf_2
+xbuf_trim2 0 0 0 vhost vhost trim2 sky130_fd_sc_hd__buf_2
+
+* array, amplifier and chain
 x_array vin vc out rbus wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 ptr1 ptr2 ptr3 ptr4 ptr5 ptr6 ptr7 ptr8 ptr9 ptr10 ptr11 ptr12 ptr13 ptr14 ptr15 ptr16 rd_en read_mode vdd 0 sampling_array
 x_amp vb rbus out rd_clk read_mode rd_en ptr_clk ibias nbias vdd 0 readout_amp
 x_chain a_in 0 wr_en vctrl trim0 trim1 trim2 trim3 nbias wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 tap ref vdd 0 delay_chain
-x_seq enable 0 rd_clk ptr_clk 0 trim0 trim1 trim2 trim3 cp_en hold wr_en read_mode ptr1 ptr2 ptr3 ptr4 ptr5 ptr6 ptr7 ptr8 ptr9 ptr10 ptr11 ptr12 ptr13 ptr14 ptr15 ptr16 lock_done vdd 0 sequencer_io
 Cout out 0 2p
 
 * second channel whose cell 16 has a 20% smaller capacitor
-* It shares the write lines, pointer and clocks, and has its own amplifier and load.
-x_array_small vin vc out_small rbus_small wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 ptr1 ptr2 ptr3 ptr4 ptr5 ptr6 ptr7 ptr8 ptr9 ptr10 ptr11 ptr12 ptr13 ptr14 ptr15 ptr16 rd_en_small read_mode vdd 0 sampling_array_small
-x_amp_small vb rbus_small out_small rd_clk read_mode rd_en_small ptr_clk_small ibias_small nbias_small vdd 0 readout_amp
+* It shares the write lines and pointer, and is read only at the first and the last level, to save
+* simulation time. Its read_mode and rd_clk are its own, so it stays in reset between those reads.
+Vread_mode_small read_mode_small_src 0 pulse(0 {vdd} 201n 100p 100p 1600n 7.6u 2)
+xbuf_read_mode_small read_mode_small_src 0 0 vhost vhost read_mode_small sky130_fd_sc_hd__buf_2
+Vrd_small1 rd_small_src rd_small2 pulse(0 {vdd} 200n 100p 100p 20n 100n 17)
+Vrd_small2 rd_small2 0 pulse(0 {vdd} 7.8u 100p 100p 20n 100n 17)
+xbuf_rd_small rd_small_src 0 0 vhost vhost rd_clk_small sky130_fd_sc_hd__buf_2
+x_array_small vin vc out_small rbus_small wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 ptr1 ptr2 ptr3 ptr4 ptr5 ptr6 ptr7 ptr8 ptr9 ptr10 ptr11 ptr12 ptr13 ptr14 ptr15 ptr16 rd_en_small read_mode_small vdd 0 sampling_array_small
+x_amp_small vb rbus_small out_small rd_clk_small read_mode_small rd_en_small ptr_clk_small ibias_small nbias_small vdd 0 readout_amp
 Cout_small out_small 0 2p
 
-* solve with KLU, several times faster on the whole channel
-* A tight reltol keeps integration error well under the 0.1 mV that the cell figures resolve.
-.option klu reltol=1e-4
-
 .control
-save v(out) v(out_small) v(rd_clk) v(vin)
+save v(out) v(out_small) v(rd_clk) v(rd_clk_small) v(vin)
 tran 100p 9.52u
 meas tran level1_v avg v(vin) from=60n to=100n
 meas tran level2_v avg v(vin) from=1960n to=2000n
@@ -62,7 +104,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata readout.txt v(out) v(rd_clk)
 let small_out = v(out_small)
-wrdata small.txt small_out v(rd_clk)
+wrdata small.txt small_out v(rd_clk_small)
 rusage cputime
 .endc
 .end

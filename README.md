@@ -1,0 +1,91 @@
+# Holdbank
+
+Holdbank is a 16-cell switched-capacitor waveform memory for SKY130. It records one 16 ns burst of a PMIC's switching node or output rail at 1 GS/s and then reads it out slowly to a housekeeping ADC. It follows the voltage-sensing analog memory of Haller and Wooley ("A 700-MHz Switched-Capacitor Analog Waveform Sampling Circuit", IEEE JSSC 1994, Section II). Every write switch opens with its source at the fixed level V_C, so its charge injection and its turn-off instant do not depend on the input. During readout the cell's capacitor sits in the feedback loop of the readout amplifier, which forces its bottom plate to V_B, so the output is the voltage across the capacitor and its gain does not follow the capacitor's value.
+
+```
+ a_in ──┐                                                              vin (50 ohm)
+ a_ref ─┴─ wr_en gates ─ buffers ─► delay_chain ──wr1..wr16──► sampling_array ◄── M_in (LVT TG + native N)
+                                     │ tap, ref    ▲ vctrl          │ top bus ── M_out ──┐
+                                     ▼             │                │ rbus               │
+                              phase_detector ──────┘ (C_s)          ▼                    ▼
+                                │ early  ▲ cp_en, hold        readout_amp: OTA, M_rst, non-overlap ──► out (2 pF)
+                                ▼        │                        rd_clk ─┘   │ rd_en, ptr_clk
+ enable, a_ref ──────────► sequencer (SystemVerilog) ◄── ptr_clk ─────────────┘
+                            trim3..0  cp_en  hold  wr_en  read_mode  ptr1..ptr16  lock_done
+```
+
+## Results
+
+RESULTS_TABLE
+
+## What you need
+
+The project runs on the `chip` machine image, which provides ngspice 45, xschem, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. It needs `signoff`, the project's sign-off command, installed on that image. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has passed everything except the items listed in `signoff/pending`.
+
+Two commands do all the set-up on a fresh machine (Python packages from PyPI and the folder that xschem needs in your home directory):
+
+| Command | What it does |
+|---|---|
+| `make capture` | builds the netlists and the sequencer, runs the whole channel at the typical corner (lock from enable, a 50 MHz capture and 17 reads), and writes `build/capture.png`, the 16 read samples over the input waveform |
+| `make test` | builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and the simulation time of each bench |
+
+`make test` takes about TEST_TIME on 8 cores. While you design, run one bench at one corner, for example `signoff sim signoff/holdbank.toml readout --corner tt -D worker=NAME`, which keeps its runs in `build/signoff/holdbank-NAME.sim.readout`.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | single supply |
+| vin | input | 0.6 to 1.2 V | analog input from a 50 ohm source |
+| vb, vc | input | 0.6 V | readout and write references, tied together at the host |
+| ibias | input | 10 uA | sourced into a diode-connected NMOS in readout_amp |
+| enable | input | logic | low resets the sequencer and precharges vctrl to vb |
+| a_in | input | logic, 4 ns high | its falling edge starts the burst |
+| a_ref | input | logic, 4 ns high | rises 16 ns after the falling edge of a_in; 20 MHz pairs while calibrating |
+| rd_clk | input | logic, 20 ns high | 10 MHz, 17 pulses per readout |
+| out | output | 0.6 to 1.3 V | held samples, 2 pF load |
+| lock_done | output | logic | high once the trim search and 16 servo pairs are done |
+
+The held samples sit about 45 to 80 mV above the input, because every write switch leaves the same charge on its cell when it opens. This pedestal is common to all cells and is removed with the offset. A 1.2 V input therefore reads near 1.27 V at out.
+
+## Operation
+
+**Calibration.** While enable is low the sequencer holds vctrl at vb and the charge pump off. After enable the host sends A_in and A_ref pairs at 20 MHz. The first pair settles the bias, and on the falling edge of A_ref of each of the next four pairs the sequencer reads the phase detector's early flag and settles one bit of the 4-bit starving trim, MSB first. It then releases vctrl to the charge pump, and lock_done rises 16 pairs later (21 pairs, 1.05 us). The search reruns only when enable is taken low.
+
+**Capture.** The leading edge of A_in closes all 16 write switches within about 1 ns, and every cell tracks the input. The falling edge of A_in at t_in runs down the delay chain, whose elements delay only falling edges, and opens write switch i at t_in + i T. The servo sets 16 T equal to the time from the falling edge of A_in to the rising edge of A_ref, so T is 1 ns when A_ref follows 16 ns later.
+
+**Readout.** Send 17 pulses of rd_clk at 10 MHz, 20 ns high, and sample out 75 ns after each falling edge. The first rising edge enters read mode. wr_en then blocks A_in and A_ref, M_in opens, and M_out closes after it. While rd_clk is high the reset switch holds out and the read bus at vb. When rd_clk falls, the reset switch opens, and about 2 ns later rd_en closes the read switch of the cell that the pointer selects. The pointer and read mode step on ptr_clk, which readout_amp forms as rd_clk AND NOT rd_en, so the pointer can only move after rd_en has fallen. The 17th rising edge ends read mode. Readout is destructive, and the cells keep their samples only until the next A_in.
+
+**Idle gap.** lock_done is a count and does not watch vctrl, which droops through the leakage of its capacitor while no pairs arrive. Send the capture pair within 4 us of the previous pair. After a longer gap, take enable low and relock.
+
+## Blocks
+
+| Block | View | Contents |
+|---|---|---|
+| sampling_array | xschem leaf `xschem/sampling_array.sch` | 16 cells of a 50 fF cap_mim_m3_1, a 7/0.15 um write switch and a 0.65/0.15 um read switch; M_in (native NMOS with an LVT transmission gate); M_out; break-before-make of the two; 16 read-line AND gates |
+| readout_amp | xschem leaf `xschem/readout_amp.sch` | two-stage Miller OTA with an LVT PMOS input pair and a poly nulling resistor; reset switch with a charge-cancelling dummy; rst and rd_en non-overlap generator with RC delays; ptr_clk gate; master bias diode |
+| delay_chain | xschem leaf `xschem/delay_chain.sch` | wr_en gates and matched A_in and A_ref buffers; 16 five-transistor starved elements and a dummy; 4-bit trim and vctrl bias generator |
+| phase_detector | xschem leaf `xschem/phase_detector.sch` | edge latches cleared by A_in; early mutex; charge pump into a pump capacitor shared onto C_s only after a complete pair; precharge switch |
+| sequencer | SystemVerilog `rtl/sequencer.sv` | trim search, handover, lock count, read mode and pointer |
+| holdbank | SPICE `design/holdbank.spice` | the four leaves, and the sequencer in d_cosim with a sky130_fd_sc_hd buffer on each output (`design/sequencer.spice`) |
+
+Each leaf schematic is drawn by the Python script beside it (`xschem/NAME.py`, with `xschem/sheet.py`), and `make` netlists it with xschem into `build/xschem/`. Design notes, one per design failure with its cause and fix, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
+
+## Benches
+
+Every bench is a plain ngspice deck in `benches/`, listed in the fragments `benches/*.toml` that `signoff/holdbank.toml` includes. Figures that need more than a `.meas` are computed by scripts in `scripts/`, each tested in `tests/`.
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| capture | whole channel with the sequencer in d_cosim: enable, 24 pairs, capture of a 50 MHz sine written at pi/2 at cell 1, an A_in during the fifth read, 17 reads sampled at 75 ns | fit_residual_mv (fails on a wrong count, gap, lock order, amplitude or phase), read_pulses, nonoverlap_ns, power in each mode |
+| lock | chain, phase detector, array and sequencer; 20 MHz pairs, one A_ref dropped, a 4 us gap | fs_ghz (worst of locked, after the drop and after the gap), lock_time_us, search_mismatches |
+| bandwidth | array from 50 ohm, every write switch closed, AC at 0.6, 0.9 and 1.2 V | bw_mhz, worst cell and level |
+| pedestal | array, amplifier and chain at a fixed vctrl; one capture at 0.9 V and 16 reads; 10 mismatch samples | offset_spread_mv and each cell's offset |
+| transfer | as pedestal at 0.6, 0.75, 0.9, 1.05 and 1.2 V, with a second array whose cell 16 is 20% smaller | gain_spread_pct, nonlinearity_pct, cell 1 and cells 2 to 16 apart, gain_small_cap_change_pct |
+| readout | array and amplifier into 2 pF; each extreme read after a long reset and after the other extreme | settle_ns, slew_ns, tau_ns |
+| amp_loop | amplifier with its real feedback in reset and in read, 2 pF | phase_margin_deg, crossover and margin of each |
+| skew | chain at a fixed vctrl with the array as load, 10 mismatch samples | skew_rms_ps |
+
+## Open items
+
+`signoff/pending` lists every row that is not met, with its best figure, and every part of the specification that is not built yet: the behavioural model, the sequencer's logic bench, reset test and OpenROAD flow, the array's layout, and the faults that go with them. CI prints it after every sign-off run.
