@@ -78,7 +78,7 @@ Cout out 0 2p
 
 .control
 save v(out) v(rd_clk) v(vin)
-tran 100p 1920n
+tran 1n 1920n
 meas tran level_v avg v(vin) from=60n to=100n
 set wr_singlescale
 set wr_vecnames

@@ -94,7 +94,7 @@ Cout_small out_small 0 2p
 
 .control
 save v(out) v(out_small) v(rd_clk) v(rd_clk_small) v(vin)
-tran 100p 9.52u
+tran 1n 9.52u
 meas tran level1_v avg v(vin) from=60n to=100n
 meas tran level2_v avg v(vin) from=1960n to=2000n
 meas tran level3_v avg v(vin) from=3860n to=3900n

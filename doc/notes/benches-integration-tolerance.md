@@ -5,3 +5,7 @@ The first pedestal run at tt, with no mismatch, gave an offset spread of 0.82 mV
 The cause was the default relative tolerance of ngspice (reltol = 1e-3). It lets the integration of each write switch's turn-off err by about 1 mV on a 0.9 V sample, and the error depends on where the time steps fall against each write line's edge. The circuit itself was not at fault.
 
 The pedestal, transfer and capture benches now set `reltol=1e-4`. The same pedestal run then gave a spread of 0.070 mV, with every offset between 45.55 and 45.80 mV (`pedestal`, tt, schematic, no mismatch). The tighter tolerance makes each run about 1.5 times slower. They also solve with KLU, which made a 400 ns stretch of the capture bench 3.5 times faster than the default solver.
+
+## Run time
+
+Taking the trim and pointer from host stimuli in place of the sequencer in d_cosim left ngspice at its default trtol of 7, which XSPICE devices otherwise force down to 1. The pedestal spread then rose to 0.49 mV, so these two benches set `trtol=1` themselves. A 520 ns stretch of the pedestal bench took 8988 time points with a 100 ps maximum step and 5012 with a 1 ns step, and the device load took three quarters of the time. The pedestal, transfer and capture benches therefore run with a 1 ns maximum step and leave the edges to the truncation error control. The whole pedestal run at tt then took 123 s in place of 241 s, with a spread of 0.076 mV and a pedestal of 45.69 mV against 45.67 mV (`pedestal`, tt, schematic, no mismatch).
