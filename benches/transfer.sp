@@ -92,6 +92,10 @@ x_array_small vin vc out_small rbus_small wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr
 x_amp_small vb rbus_small out_small rd_clk_small read_mode_small rd_en_small ptr_clk_small ibias_small nbias_small vdd 0 readout_amp
 Cout_small out_small 0 2p
 
+* solve with KLU, several times faster on the whole channel
+* A tight reltol and trtol keep integration error well under the 0.1 mV that the cell figures resolve.
+.option klu reltol=1e-4 trtol=1
+
 .control
 save v(out) v(out_small) v(rd_clk) v(rd_clk_small) v(vin)
 tran 1n 9.52u

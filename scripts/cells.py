@@ -88,11 +88,15 @@ def main(mode):
     print(f"nonlinearity_pct = {deviations.max() * 100:.4f}")
 
     # the channel whose cell 16 has a 20% smaller capacitor
+    # It is read at the first and the last level only, so both channels' cell 16 is compared over those two.
     small = read_wrdata(folder / "small.txt")
-    small_gains, _ = transfer(levels, readouts(small["time"], small["small_out"], small["rd_clk"], vdd, 5))
-    print(f"gain_small_cap_cell16 = {small_gains[15]:.6f}")
-    print(f"gain_small_cap_change_pct = {(small_gains[15] / gains[15] - 1) * 100:.4f}")
-
+    span = levels[-1] - levels[0]
+    small_values = readouts(small["time"], small["small_out"], small["rd_clk_small"], vdd, 2)[:, 15]
+    main_values = readouts(time, waves["out"], waves["rd_clk"], vdd, 5)[[0, -1], 15]
+    small_gain = (small_values[1] - small_values[0]) / span
+    main_gain = (main_values[1] - main_values[0]) / span
+    print(f"gain_small_cap_cell16 = {small_gain:.6f}")
+    print(f"gain_small_cap_change_pct = {(small_gain / main_gain - 1) * 100:.4f}")
 
 if __name__ == "__main__":
     try:

@@ -11,6 +11,13 @@ class MeasureError(RuntimeError):
     pass
 
 
+class Waves(dict):
+    """Vectors by short name; a missing one is a measurement error."""
+
+    def __missing__(self, name):
+        raise MeasureError(f"the waveform file has no vector {name}")
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
     path = Path(path)
@@ -28,7 +35,7 @@ def read_wrdata(path):
         raise MeasureError(f"{path}: {len(names)} names but rows of another width or too few rows")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: non-finite values or time running backwards")
-    return {_short(name): data[:, index] for index, name in enumerate(names)}
+    return Waves({_short(name): data[:, index] for index, name in enumerate(names)})
 
 
 def _short(name):

@@ -4,7 +4,7 @@ import pytest
 
 import bench_times
 import small_cap
-from waves import read_wrdata
+from waves import MeasureError, read_wrdata
 
 ARRAY = """** sch_path: sampling_array.sch
 **.subckt sampling_array vin vc aout
@@ -51,3 +51,5 @@ def test_wrdata_names_are_shortened(tmp_path):
     waves = read_wrdata(path)
     assert list(waves) == ["time", "out", "rst"]
     assert waves["rst"][1] == 0
+    with pytest.raises(MeasureError):
+        waves["rd_clk"]
