@@ -117,5 +117,6 @@ if missing = 0
 else
   echo "droop: $&missing measurements found no value"
 end
+rusage cputime
 .endc
 .end

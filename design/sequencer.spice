@@ -4,7 +4,9 @@
 
 * sense the inputs at half the supply
 * rd_clk is a port for the host's view only; the logic steps on ptr_clk, which follows it.
-.model sequencer_sense adc_bridge(in_low={0.49*vdd} in_high={0.51*vdd} rise_delay=10p fall_delay=10p)
+* Both thresholds are equal, because a bridge output that passes through X gives Icarus two edges
+* (1 to X and X to 0) for one fall, which doubled the pair count.
+.model sequencer_sense adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 asense [early ptr_clk a_ref enable] [d_early d_ptr_clk d_a_ref d_enable] sequencer_sense
 
 * run the synthesisable sequencer in Icarus

@@ -11,7 +11,7 @@ WAVES = "lock_waves.txt"
 SERVO_FIRST_PAIR = 5
 TOLERANCE = 0.02
 MIN_GAIN_ERROR = 50e-12
-GAP = 5e-6
+GAP = 1e-6
 
 
 class WaveError(Exception):
