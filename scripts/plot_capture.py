@@ -16,7 +16,7 @@ from waves import MeasureError, read_log_values, read_wrdata  # noqa: E402
 
 
 def main(folder, target):
-    runs = sorted(Path(folder).glob("capture/*/run.log")) or sorted(Path(folder).glob("*/run.log"))
+    runs = [path for path in (Path(folder) / "capture" / "tt" / "run.log",) if path.is_file()] or sorted(Path(folder).glob("capture/*/run.log"))
     if not runs:
         raise MeasureError(f"no capture run under {folder}")
     run = runs[0].parent
@@ -33,7 +33,7 @@ def main(folder, target):
 
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot((time - t1) * 1e9 + 1, written, color="0.6", label="input at vin")
-    axes.plot((instants - t1) * 1e9 + 1, values, "o", color="C0", label="out, read 75 ns after each rd_clk fall")
+    axes.plot((instants - t1) * 1e9 + 1, values, "o", color="C0", label="out 75 ns after each rd_clk fall (with the common pedestal)")
     axes.set_xlabel("cell (sampling instant, ns after the first)")
     axes.set_ylabel("V")
     axes.set_title(f"50 MHz capture, whole channel, {run.name}, schematic")
