@@ -36,7 +36,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
-	python3 scripts/bench_times.py $(CONFIGS:signoff/%.toml=build/signoff/%-ci); \
+	python3 scripts/bench_times.py $(CONFIGS:signoff/%.toml=build/signoff/%-ci) || status=1; \
 	exit $$status
 
 # capture a sine with the whole channel at typical

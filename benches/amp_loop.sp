@@ -127,7 +127,6 @@ if bad = 0
   echo "dc_gain_db = $&dc_gain_db"
   echo "phase_margin_deg = $&phase_margin_deg"
 end
-rusage cputime
 .endc
 
 .end

@@ -84,6 +84,5 @@ if missing = 0
   echo "bw_worst_cell = $&worst_cell"
   echo "bw_worst_level_v = $&worst_level"
 end
-rusage cputime
 .endc
 .end

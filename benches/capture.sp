@@ -86,6 +86,5 @@ echo "write_span_ns = $&write_span_ns"
 set wr_singlescale
 set wr_vecnames
 wrdata readout.txt v(out) v(rd_clk) v(xdut.x_amp.rst) v(xdut.x_array.rd1) v(xdut.x_array.rd2) v(xdut.x_array.rd3) v(xdut.x_array.rd4) v(xdut.x_array.rd5) v(xdut.x_array.rd6) v(xdut.x_array.rd7) v(xdut.x_array.rd8) v(xdut.x_array.rd9) v(xdut.x_array.rd10) v(xdut.x_array.rd11) v(xdut.x_array.rd12) v(xdut.x_array.rd13) v(xdut.x_array.rd14) v(xdut.x_array.rd15) v(xdut.x_array.rd16)
-rusage cputime
 .endc
 .end

@@ -63,5 +63,4 @@ end
 echo "settle_up_pct = $&up_pct"
 echo "settle_down_pct = $&down_pct"
 echo "settle_error_pct = $&settle_error_pct"
-rusage cputime
 .endc

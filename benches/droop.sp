@@ -117,6 +117,5 @@ if missing = 0
 else
   echo "droop: $&missing measurements found no value"
 end
-rusage cputime
 .endc
 .end

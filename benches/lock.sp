@@ -103,5 +103,4 @@ echo "pd_power_uw = $&pd_power_uw"
 echo "chain_idle_uw = $&chain_idle_uw"
 echo "pd_idle_uw = $&pd_idle_uw"
 wrdata lock_waves.txt v(enable) v(a_ref) v(wr1) v(wr16) v(tap) v(ref) v(early) v(lock_done) v(trim0) v(trim1) v(trim2) v(trim3) v(vctrl) v(fwr1) v(fwr16) v(fref)
-rusage cputime
 .endc

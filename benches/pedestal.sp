@@ -83,6 +83,5 @@ meas tran level_v avg v(vin) from=60n to=100n
 set wr_singlescale
 set wr_vecnames
 wrdata readout.txt v(out) v(rd_clk)
-rusage cputime
 .endc
 .end

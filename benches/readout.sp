@@ -173,7 +173,6 @@ if bad = 0
   echo "gap_ns = $&gap_ns"
   echo "ptr_gap_ns = $&ptr_gap_ns"
 end
-rusage cputime
 .endc
 
 .end

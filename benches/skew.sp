@@ -88,5 +88,4 @@ let skew_rms_ps = sqrt(mean(residual * residual)) * 1e12
 let period_ps = slope * 1e12
 echo "period_ps = $&period_ps"
 echo "skew_rms_ps = $&skew_rms_ps"
-rusage cputime
 .endc

@@ -42,6 +42,5 @@ foreach tag 0p50 0p55 0p60 0p65 0p70
   echo "read_ioff_pa_vc$tag = $&value"
   let k = k + 1
 end
-rusage cputime
 .endc
 .end

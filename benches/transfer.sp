@@ -109,6 +109,5 @@ set wr_vecnames
 wrdata readout.txt v(out) v(rd_clk)
 let small_out = v(out_small)
 wrdata small.txt small_out v(rd_clk_small)
-rusage cputime
 .endc
 .end

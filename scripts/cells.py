@@ -79,10 +79,8 @@ def main(mode):
     for index, (gain, deviation) in enumerate(zip(gains, deviations), 1):
         print(f"gain_cell{index} = {gain:.6f}")
         print(f"nonlinearity_cell{index}_pct = {deviation * 100:.4f}")
-    print(f"gain_cell1 = {gains[0]:.6f}")
     print(f"gain_cells2to16_mean = {gains[1:].mean():.6f}")
     print(f"gain_spread_cells2to16_pct = {spread_pct(gains[1:]):.4f}")
-    print(f"nonlinearity_cell1_pct = {deviations[0] * 100:.4f}")
     print(f"nonlinearity_cells2to16_pct = {deviations[1:].max() * 100:.4f}")
     print(f"gain_spread_pct = {spread_pct(gains):.4f}")
     print(f"nonlinearity_pct = {deviations.max() * 100:.4f}")

@@ -1,5 +1,7 @@
 # Build and report helper tests
 
+import os
+
 import pytest
 
 import bench_times
@@ -32,12 +34,15 @@ def test_bench_times_add_up(tmp_path):
     for corner, seconds in (("tt", 1.5), ("ss_m40", 2.0)):
         folder = tmp_path / "holdbank-ci" / "spec" / "readout" / corner
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"x = 1\nTotal elapsed time (seconds) = {seconds} \n")
+        (folder / "run.sp").write_text("* deck\n")
+        (folder / "run.log").write_text("x = 1\n")
+        os.utime(folder / "run.sp", (1000.0, 1000.0))
+        os.utime(folder / "run.log", (1000.0 + seconds, 1000.0 + seconds))
     times = bench_times.bench_times([tmp_path / "holdbank-ci"])
     assert times["holdbank-ci", "readout"] == [3.5, 2]
 
 
-def test_bench_times_need_the_line(tmp_path):
+def test_bench_times_need_the_deck(tmp_path):
     folder = tmp_path / "holdbank-ci" / "spec" / "readout" / "tt"
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("x = 1\n")

@@ -16,7 +16,43 @@ Holdbank is a 16-cell switched-capacitor waveform memory for SKY130. It records 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one `make test` run on a clean clone (commit 1a4dd55, all five corners, 10 fixed-seed mismatch samples at tt), simulated from the schematics. No block is drawn yet, so no figure comes from an extracted layout, and the model that the specification asks for is not built yet.
+
+| Row | Limit | Worst | Where | Range over corners or samples |
+|---|---|---|---|---|
+| Locked f_s, 15/(t16 - t1) | 0.98 to 1.02 GS/s | 0.9804 GS/s | ff_105 | 0.980 to 1.006 |
+| Trim search plus lock from enable | at most 1.5 us | 1.045 us | ss_m40 | 1.045 at every corner |
+| Input bandwidth from 50 ohm, worst cell and level | at least 500 MHz | 641 MHz | fs_105, 1.2 V | 641 to 1436 |
+| Offset spread, pedestal removed | at most 1.5 mV rms | 0.60 mV | tt sample 4 | 0.37 to 0.60 |
+| Gain spread | at most 0.2% rms | 0.023% | sf_m40 | 0.008 to 0.023 |
+| Nonlinearity | at most 0.3% FS | 0.040% | sf_m40 | 0.009 to 0.040 |
+| Readout settling to 0.5 mV after a 20 ns reset, 2 pF | at most 70 ns | 35.6 ns | ss_m40 | 29.1 to 35.6 |
+| Amplifier phase margin, reset and read | at least 60 deg | 64.9 deg | ff_105 | 64.9 to 78.4 |
+| Supply power, worst mode | at most 1.5 mW at tt | 0.90 mW | tt (capture) | 0.76 to 1.19 over corners |
+| Function at tt, sine-fit residual | at most 3 mV | 0.86 mV | tt | |
+| Function at every corner, sine-fit residual | at most 6 mV | 1.74 mV | ff_105 | 0.48 to 1.74 |
+| Sampling skew under mismatch (stretch) | at most 10 ps | 40.2 ps, missed | tt sample 2 | 19.0 to 40.2 |
+| Model agreement, SNDR (stretch), logic bench, reset test, flow | | not built yet | | |
+
+The power figure leaves out the sequencer's flip-flops, which run as RTL in Icarus, and keeps their kit output buffers. In the same capture runs every corner gave 16 read pulses, a gap of at least 1.40 ns between the fall of rst and the rise of any read line (ff_105), a fitted amplitude within 1.0% and a fitted phase within 0.16 rad of the written sine. In the transfer runs the cell whose capacitor is 20% smaller changed its gain by 0.05% to 0.08%, so the gain does not follow the cell's capacitor. Cell 1 and cells 2 to 16 have the same gain within 0.05% at every corner (tt: 0.9966 and 0.9965).
+
+![50 MHz capture at tt](doc/capture.png)
+
+The plot shows the 16 read values of the tt capture of that run over the input at vin. The read values sit about 45 mV above the input, which is the common pedestal.
+
+### Plan budgets that are missed
+
+These are targets of the plan, not rows of the specification, and each has a design note.
+
+| Item | Budget | Measured | Note |
+|---|---|---|---|
+| Hold droop of a floating bottom plate over a readout, ff_105 | 0.3 mV | 0.68 mV | sampling_array-droop |
+| Amplifier DC gain | at least 66 dB | 42.4 dB at fs_105, 54.8 dB at ss_m40 | readout_amp-dc-gain |
+| Amplifier slew rate | at least 100 V/us | 63 to 73 V/us | readout_amp-readout-settling |
+| Amplifier and bias power at tt | 0.65 mW | 0.74 mW | readout_amp-power |
+| Servo gain per pair | 0.2 to 0.8 | 0.95 at ff_105 | delay_chain-lock-bench |
+| Trim LSB | at most 6% of T | 7.5% at ff_105 | delay_chain-lock-bench |
+| Element delay spread under mismatch | 1% rms | about 3% rms | delay_chain-skew |
 
 ## What you need
 
@@ -29,7 +65,7 @@ Two commands do all the set-up on a fresh machine (Python packages from PyPI and
 | `make capture` | builds the netlists and the sequencer, runs the whole channel at the typical corner (lock from enable, a 50 MHz capture and 17 reads), and writes `build/capture.png`, the 16 read samples over the input waveform |
 | `make test` | builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and the simulation time of each bench |
 
-`make test` takes about TEST_TIME on 8 cores. While you design, run one bench at one corner, for example `signoff sim signoff/holdbank.toml readout --corner tt -D worker=NAME`, which keeps its runs in `build/signoff/holdbank-NAME.sim.readout`.
+`make test` took about 30 minutes on 8 cores, of which the benches took 216 CPU-minutes (capture 37, lock 79, transfer 58, pedestal 17, readout 15, skew 8). While you design, run one bench at one corner, for example `signoff sim signoff/holdbank.toml readout --corner tt -D worker=NAME`, which keeps its runs in `build/signoff/holdbank-NAME.sim.readout`.
 
 ## Pins
 

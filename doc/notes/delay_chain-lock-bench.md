@@ -19,28 +19,27 @@ The deck also prints the chain's and the detector's supply power over a calibrat
 
 ## Results
 
-Every figure is from the `lock` bench on the delay_chain and phase_detector schematics. Two netlists were run, and the column heads say which.
+Every figure below is from the `lock` bench in one `make test` run on a clean clone (commit 1a4dd55), on the delay_chain and phase_detector schematics.
 
-| Figure | tt, netlist A | ss_m40, netlist A | tt, netlist B | ss_m40, netlist B |
-|---|---|---|---|---|
-| fs_ghz | 1.0037 | 1.0046 | 1.0041 | 0.9964 |
-| fs_locked_ghz | 1.0007 | 1.0019 | 1.0004 | 0.9975 |
-| fs_after_drop_ghz | 1.0037 | 1.0046 | 1.0041 | 1.0010 |
-| fs_after_gap_ghz | 1.0010 | 1.0020 | 0.9996 | 0.9964 |
-| lock_time_us | 0.745 | 0.895 | 0.995 | 0.995 |
-| search_mismatches | 0 | 0 | 0 | 0 |
-| trim_code (fixed_code) | 2 (2) | 14 (12) | 2 (2) | 13 (13) |
-| servo_gain | 0.34 | 0.17 | 0.58 | 0.25 |
-| trim_lsb_pct | 6.16 | 4.56 | 5.77 | 4.29 |
-| lock_error_ps | -34 | -13 | -29 | +56 |
-| chain power, calibration | 125 uW | 102 uW | 125 uW | 103 uW |
-| detector power, calibration | 39 uW | 28 uW | 39 uW | 28 uW |
-| CPU time | 22 min | 26 min | 27 min | 30 min |
+| Figure | tt | ss_m40 | ff_105 | sf_m40 | fs_105 |
+|---|---|---|---|---|---|
+| fs_ghz | 1.0041 | 0.9962 | 0.9804 | 1.0062 | 0.9935 |
+| fs_locked_ghz | 1.0004 | 0.9975 | 0.9804 | 1.0036 | 0.9935 |
+| fs_after_drop_ghz | 1.0041 | 1.0010 | 0.9852 | 1.0062 | 0.9978 |
+| fs_after_gap_ghz | 0.9996 | 0.9962 | 0.9804 | 0.9986 | 0.9980 |
+| lock_time_us | 1.045 | 1.045 | 1.045 | 1.045 | 1.045 |
+| search_mismatches | 0 | 0 | 0 | 0 | 0 |
+| trim_code (fixed_code) | 2 (2) | 13 (13) | 4 (4) | 4 (4) | 1 (1) |
+| servo_gain | 0.58 | 0.23 | 0.95 | 0.70 | 0.49 |
+| trim_lsb_pct | 5.75 | 4.23 | 7.49 | 5.51 | 6.13 |
+| lock_error_ps | -29 | +55 | -25 | -59 | +19 |
+| chain power, calibration | 125 uW | 103 uW | 259 uW | 150 uW | 111 uW |
+| detector power, calibration | 39 uW | 28 uW | 55 uW | 46 uW | 34 uW |
 
-Netlist A has an LSB unit of nfet 0.5/2, C_s of 6 x 6 um and C_p of 5 x 5 um. Netlist B, which is the one in the schematics, has an LSB unit of 0.47/2 and both capacitors at 4 x 4 um. ff_105, sf_m40 and fs_105 have not been measured on either netlist (see below).
+lock_time_us is the rise of lock_done at every corner, because every later pair was already within 2% of 1 GS/s by then. Two budgets of the plan are missed at ff_105: the servo gain per pair is 0.95 against 0.2 to 0.8, and the trim LSB is 7.5% of T against 6%. The row still holds there, at 0.9804 GS/s against a lower limit of 0.98, so ff_105 has the least margin of any corner. It is the first place to look when the chain or the pump changes.
+
+Earlier runs during design, made before the sequencer's input thresholds were fixed (see the note on sequencer edges in d_cosim), counted some pairs twice, so lock_done rose on pair 14 or 16 and the trim code on the pins was shifted by one bit. The servo locked in spite of that, but those runs' lock times and codes are not kept here.
 
 ## Run time
 
-At ff_105 and sf_m40 the bench did not finish within its 30 minutes, and both runs gave no figures. The bench now allows 45 minutes. Most of the time goes into the 1.6 us of pairs, where two chains of 17 elements switch together. The 10 us gap costs little, because the deck sets no maximum step and `trtol=1` with `reltol=1e-4` takes the edges from truncation error. With `trtol=1` alone, T came out 0.5% long against a run with a 10 ps step, and with `reltol=1e-4` added it came out 0.13% long (tt, code 8, ngspice outside `signoff sim`).
-
-To cut the run time, you can move the reference chain into a run of its own only if the same run also prints the search decisions, since benches share no results.
+The bench first took 27 to 30 CPU-minutes a corner and ran out of its time at ff_105 and sf_m40. Most of the time went into the 1.6 us of pairs, where two chains of 17 elements switch together. It now solves with KLU and waits 4 us in place of 10 us, and each corner took 15 to 17 minutes in the run above. The idle gap costs little, because the deck sets no maximum step and `trtol=1` with `reltol=1e-4` takes the edges from truncation error. With `trtol=1` alone, T came out 0.5% long against a run with a 10 ps step, and with `reltol=1e-4` added it came out 0.13% long (tt, code 8, ngspice outside `signoff sim`).
