@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).parent))
+from waves import crossings  # noqa: E402
+
 WAVES = "lock_waves.txt"
 SERVO_FIRST_PAIR = 5
 TOLERANCE = 0.02
@@ -41,18 +44,6 @@ def read_waves(path):
         waves[key] = data[:, k]
     waves["time"] = data[:, 0]
     return waves
-
-
-def crossings(time, value, level, direction):
-    """Interpolated times where value crosses level, rising (+1) or falling (-1)."""
-    above = value > level
-    if direction > 0:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def value_at(time, value, instant):
@@ -132,17 +123,17 @@ def measure(waves, vdd):
             raise WaveError(f"no column {name}")
 
     # enable and lock_done
-    enable = crossings(time, waves["enable"], half, +1)
-    done = crossings(time, waves["lock_done"], half, +1)
+    enable = crossings(time, waves["enable"], half, True)
+    done = crossings(time, waves["lock_done"], half, True)
     if len(enable) != 1 or len(done) < 1:
         raise WaveError("enable or lock_done edge missing")
     start, done = enable[0], done[0]
 
     # every servo pair's rate
-    pairs = pairs_of(crossings(time, waves["wr1"], half, -1), crossings(time, waves["wr16"], half, -1))
+    pairs = pairs_of(crossings(time, waves["wr1"], half, False), crossings(time, waves["wr16"], half, False))
     pairs = [pair for pair in pairs if pair[0] > start]
-    ref_rises = crossings(time, waves["ref"], half, +1)
-    tap_falls = crossings(time, waves["tap"], half, -1)
+    ref_rises = crossings(time, waves["ref"], half, True)
+    tap_falls = crossings(time, waves["tap"], half, False)
     if len(pairs) < 8:
         raise WaveError(f"only {len(pairs)} pairs after enable")
     rates = [rate_ghz(t1, t16) for t1, t16 in pairs]
@@ -161,7 +152,7 @@ def measure(waves, vdd):
 
     # search decisions, read as the sequencer does on each falling edge of a_ref,
     # each with the code on the trim pins while its pair ran
-    ref_falls = crossings(time, waves["a_ref"], half, -1)
+    ref_falls = crossings(time, waves["a_ref"], half, False)
     ref_falls = ref_falls[ref_falls > start]
     if len(ref_falls) < SERVO_FIRST_PAIR:
         raise WaveError("search pairs missing")
@@ -170,8 +161,8 @@ def measure(waves, vdd):
     found = pin_code(waves, half, done)
 
     # fixed-bias reference, second pair of every code, early when tap falls before ref rises
-    fixed_pairs = pairs_of(crossings(time, waves["fwr1"], half, -1), crossings(time, waves["fwr16"], half, -1))
-    fixed_refs = crossings(time, waves["fref"], half, +1)
+    fixed_pairs = pairs_of(crossings(time, waves["fwr1"], half, False), crossings(time, waves["fwr16"], half, False))
+    fixed_refs = crossings(time, waves["fref"], half, True)
     if len(fixed_pairs) < 32:
         raise WaveError(f"only {len(fixed_pairs)} fixed-bias reference pairs")
     early_fixed, periods = [], []

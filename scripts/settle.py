@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).parent))
+from waves import crossings  # noqa: E402
+
 
 def log(message):
     print(f"settle: {message}", file=sys.stderr, flush=True)
@@ -26,18 +29,6 @@ def load(path):
     if np.any(np.diff(time) <= 0):
         raise ValueError(f"{path}: time does not increase")
     return time, [(data[:, column + 1], data[:, column + 3]) for column in range(0, data.shape[1], 4)]
-
-
-def crossings(time, signal, level, rising):
-    """Interpolated times where the signal crosses level in one direction."""
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def reads(time, clock):

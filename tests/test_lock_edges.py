@@ -102,8 +102,8 @@ def test_crossings_find_each_direction():
     print("crossings: rising and falling edges of one pulse")
     time = np.array([0, 1, 2, 3, 4.0])
     value = np.array([0, 0, 1.8, 1.8, 0])
-    assert lock_edges.crossings(time, value, 0.9, +1) == pytest.approx([1.5])
-    assert lock_edges.crossings(time, value, 0.9, -1) == pytest.approx([3.5])
+    assert lock_edges.crossings(time, value, 0.9, True) == pytest.approx([1.5])
+    assert lock_edges.crossings(time, value, 0.9, False) == pytest.approx([3.5])
 
 
 def test_rate_is_fifteen_over_span():
