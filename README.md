@@ -16,7 +16,7 @@ Holdbank is a 16-cell switched-capacitor waveform memory for SKY130. It records 
 
 ## Results
 
-Every figure below is from one `make test` run on a clean clone (commit 1a4dd55, all five corners, 10 fixed-seed mismatch samples at tt), simulated from the schematics. No block is drawn yet, so no figure comes from an extracted layout, and the model that the specification asks for is not built yet.
+Every figure below is from a `make test` run on a clean clone (commit 1a4dd55, all five corners, 10 fixed-seed mismatch samples at tt), simulated from the schematics. A second run on commit d3e9eba, whose changes after it touch only scripts and documents, gave the same figures. No block is drawn yet, so no figure comes from an extracted layout, and the model that the specification asks for is not built yet.
 
 | Row | Limit | Worst | Where | Range over corners or samples |
 |---|---|---|---|---|
