@@ -1,9 +1,9 @@
 * sequencer in d_cosim with kit output drivers
 
-.subckt sequencer_io enable a_ref rd_clk ptr_clk early trim0 trim1 trim2 trim3 cp_en hold wr_en read_mode ptr1 ptr2 ptr3 ptr4 ptr5 ptr6 ptr7 ptr8 ptr9 ptr10 ptr11 ptr12 ptr13 ptr14 ptr15 ptr16 lock_done vdd vss
+.subckt sequencer_io enable a_ref ptr_clk early trim0 trim1 trim2 trim3 cp_en hold wr_en read_mode ptr1 ptr2 ptr3 ptr4 ptr5 ptr6 ptr7 ptr8 ptr9 ptr10 ptr11 ptr12 ptr13 ptr14 ptr15 ptr16 lock_done vdd vss
 
 * sense the inputs at half the supply
-* rd_clk is a port for the host's view only; the logic steps on ptr_clk, which follows it.
+* The logic steps on ptr_clk, which follows rd_clk outside read mode, so rd_clk itself is not sensed.
 * Both thresholds are equal, because a bridge output that passes through X gives Icarus two edges
 * (1 to X and X to 0) for one fall, which doubled the pair count.
 .model sequencer_sense adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)

@@ -75,7 +75,8 @@ def main(mode):
     levels = [logged[name] for name in names]
     if len(levels) != 5:
         raise MeasureError(f"run.log gives {len(levels)} levels, not 5")
-    gains, deviations = transfer(levels, readouts(time, waves["out"], waves["rd_clk"], vdd, 5))
+    values = readouts(time, waves["out"], waves["rd_clk"], vdd, 5)
+    gains, deviations = transfer(levels, values)
     for index, (gain, deviation) in enumerate(zip(gains, deviations), 1):
         print(f"gain_cell{index} = {gain:.6f}")
         print(f"nonlinearity_cell{index}_pct = {deviation * 100:.4f}")
@@ -90,7 +91,7 @@ def main(mode):
     small = read_wrdata(folder / "small.txt")
     span = levels[-1] - levels[0]
     small_values = readouts(small["time"], small["small_out"], small["rd_clk_small"], vdd, 2)[:, 15]
-    main_values = readouts(time, waves["out"], waves["rd_clk"], vdd, 5)[[0, -1], 15]
+    main_values = values[[0, -1], 15]
     small_gain = (small_values[1] - small_values[0]) / span
     main_gain = (main_values[1] - main_values[0]) / span
     print(f"gain_small_cap_cell16 = {small_gain:.6f}")

@@ -82,7 +82,7 @@ Two commands do all the set-up on a fresh machine (Python packages from PyPI and
 | out | output | 0.6 to 1.3 V | held samples, 2 pF load |
 | lock_done | output | logic | high once the trim search and 16 servo pairs are done |
 
-The held samples sit about 45 to 80 mV above the input, because every write switch leaves the same charge on its cell when it opens. This pedestal is common to all cells and is removed with the offset. A 1.2 V input therefore reads near 1.27 V at out.
+The held samples sit above the input, because every write switch leaves the same charge on its cell when it opens. The `pedestal` bench of the sign-off run above gave 34 to 57 mV over its ten mismatch samples at tt, and the array's `droop` bench gave 51 to 79 mV over the corners (schematic, see the note on the sampling array reference level). This pedestal is common to all cells and is removed with the offset. A 1.2 V input therefore reads near 1.27 V at out (1.273 V in the `readout` bench at tt, schematic).
 
 ## Operation
 
@@ -90,7 +90,7 @@ The held samples sit about 45 to 80 mV above the input, because every write swit
 
 **Capture.** The leading edge of A_in closes all 16 write switches within about 1 ns, and every cell tracks the input. The falling edge of A_in at t_in runs down the delay chain, whose elements delay only falling edges, and opens write switch i at t_in + i T. The servo sets 16 T equal to the time from the falling edge of A_in to the rising edge of A_ref, so T is 1 ns when A_ref follows 16 ns later.
 
-**Readout.** Send 17 pulses of rd_clk at 10 MHz, 20 ns high, and sample out 75 ns after each falling edge. The first rising edge enters read mode. wr_en then blocks A_in and A_ref, M_in opens, and M_out closes after it. While rd_clk is high the reset switch holds out and the read bus at vb. When rd_clk falls, the reset switch opens, and about 2 ns later rd_en closes the read switch of the cell that the pointer selects. The pointer and read mode step on ptr_clk, which readout_amp forms as rd_clk AND NOT rd_en, so the pointer can only move after rd_en has fallen. The 17th rising edge ends read mode. Readout is destructive, and the cells keep their samples only until the next A_in.
+**Readout.** Send 17 pulses of rd_clk at 10 MHz, 20 ns high, and sample out 75 ns after each falling edge. The first rising edge enters read mode. wr_en then blocks A_in and A_ref, M_in opens, and M_out closes after it. While rd_clk is high the reset switch holds out and the read bus at vb. When rd_clk falls, the reset switch opens, and 1.4 to 3.4 ns later, depending on the corner, rd_en closes the read switch of the cell that the pointer selects (`capture` bench of the sign-off run above, schematic). The pointer and read mode step on ptr_clk, which readout_amp forms as rd_clk AND NOT rd_en, so the pointer can only move after rd_en has fallen. The 17th rising edge ends read mode. Readout is destructive, and the cells keep their samples only until the next A_in.
 
 **Idle gap.** lock_done is a count and does not watch vctrl, which droops through the leakage of its capacitor while no pairs arrive. Send the capture pair within 4 us of the previous pair. After a longer gap, take enable low and relock.
 

@@ -9,3 +9,11 @@ The pedestal, transfer and capture benches now set `reltol=1e-4`. The same pedes
 ## Run time
 
 Taking the trim and pointer from host stimuli in place of the sequencer in d_cosim left ngspice at its default trtol of 7, which XSPICE devices otherwise force down to 1. The pedestal spread then rose to 0.49 mV, so these two benches set `trtol=1` themselves. A 520 ns stretch of the pedestal bench took 8988 time points with a 100 ps maximum step and 5012 with a 1 ns step, and the device load took three quarters of the time. The pedestal, transfer and capture benches therefore run with a 1 ns maximum step and leave the edges to the truncation error control. The whole pedestal run at tt then took 123 s in place of 241 s, with a spread of 0.076 mV and a pedestal of 45.69 mV against 45.67 mV (`pedestal`, tt, schematic, no mismatch).
+
+## Lost solver options
+
+When the transfer bench gained its second array, the edit that inserted it also removed the `.option` line above `.control`. The bench then ran at the default tolerances, and its first run at tt gave a gain spread of 4.1% and a nonlinearity of 4.1% FS, with the stored cell voltages spread over 46 mV at a 0.6 V input. A rerun of the first 320 ns with the options restored gave every cell within 0.2 mV before the readout. The line is back, and the same bench then gave 0.0075% and 0.0115% FS (`transfer`, tt, schematic). If a channel bench ever shows a spread of tens of millivolts with a settled readout, first check that its deck still sets the solver options.
+
+## Parameters in measures
+
+ngspice does not accept `meas tran NAME param='expression'` inside `.control`, and the pedestal and capture benches first failed on it. The input levels are now measured as the mean of v(vin) before each capture, which also checks that the source reached its level, and the capture bench passes its sine's parameters to the control block with `.csparam`.
