@@ -16,7 +16,7 @@ Holdbank is a 16-cell switched-capacitor waveform memory for SKY130. It records 
 
 ## Results
 
-Every figure below is from a `make test` run on a clean clone (commit 1a4dd55, all five corners, 10 fixed-seed mismatch samples at tt), simulated from the schematics. A second run on commit d3e9eba, whose changes after it touch only scripts and documents, gave the same figures. No block is drawn yet, so no figure comes from an extracted layout, and the model that the specification asks for is not built yet.
+Every figure below is from a `make test` run on a clean clone (commit 48704d9, all five corners, 10 fixed-seed mismatch samples at tt), simulated from the schematics. No block is drawn yet, so no figure comes from an extracted layout, and the model that the specification asks for is not built yet.
 
 | Row | Limit | Worst | Where | Range over corners or samples |
 |---|---|---|---|---|
@@ -24,8 +24,8 @@ Every figure below is from a `make test` run on a clean clone (commit 1a4dd55, a
 | Trim search plus lock from enable | at most 1.5 us | 1.045 us | ss_m40 | 1.045 at every corner |
 | Input bandwidth from 50 ohm, worst cell and level | at least 500 MHz | 641 MHz | fs_105, 1.2 V | 641 to 1436 |
 | Offset spread, pedestal removed | at most 1.5 mV rms | 0.60 mV | tt sample 4 | 0.37 to 0.60 |
-| Gain spread | at most 0.2% rms | 0.023% | sf_m40 | 0.008 to 0.023 |
-| Nonlinearity | at most 0.3% FS | 0.040% | sf_m40 | 0.009 to 0.040 |
+| Gain spread | at most 0.2% rms | 0.025% | sf_m40 | 0.005 to 0.025 |
+| Nonlinearity | at most 0.3% FS | 0.036% | sf_m40 | 0.009 to 0.036 |
 | Readout settling to 0.5 mV after a 20 ns reset, 2 pF | at most 70 ns | 35.6 ns | ss_m40 | 29.1 to 35.6 |
 | Amplifier phase margin, reset and read | at least 60 deg | 64.9 deg | ff_105 | 64.9 to 78.4 |
 | Supply power, worst mode | at most 1.5 mW at tt | 0.90 mW | tt (capture) | 0.76 to 1.19 over corners |
@@ -65,7 +65,7 @@ Two commands do all the set-up on a fresh machine (Python packages from PyPI and
 | `make capture` | builds the netlists and the sequencer, runs the whole channel at the typical corner (lock from enable, a 50 MHz capture and 17 reads), and writes `build/capture.png`, the 16 read samples over the input waveform |
 | `make test` | builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and the simulation time of each bench |
 
-`make test` took about 30 minutes on 8 cores, of which the benches took 216 CPU-minutes (capture 37, lock 79, transfer 58, pedestal 17, readout 15, skew 8). While you design, run one bench at one corner, for example `signoff sim signoff/holdbank.toml readout --corner tt -D worker=NAME`, which keeps its runs in `build/signoff/holdbank-NAME.sim.readout`.
+`make test` took about 28 minutes on 8 cores in that run, and its benches took 200 minutes of single-thread ngspice time (lock 69, transfer 57, capture 34, readout 16, pedestal 14, skew 9). While you design, run one bench at one corner, for example `signoff sim signoff/holdbank.toml readout --corner tt -D worker=NAME`, which keeps its runs in `build/signoff/holdbank-NAME.sim.readout`.
 
 ## Pins
 

@@ -17,3 +17,7 @@ When the transfer bench gained its second array, the edit that inserted it also 
 ## Parameters in measures
 
 ngspice does not accept `meas tran NAME param='expression'` inside `.control`, and the pedestal and capture benches first failed on it. The input levels are now measured as the mean of v(vin) before each capture, which also checks that the source reached its level, and the capture bench passes its sine's parameters to the control block with `.csparam`.
+
+## Resolution of the cell figures
+
+Moving the host's pointer stimuli of the pedestal and transfer benches into one included file changed no circuit, yet the transfer figures moved by up to 0.02 percentage points (gain spread at tt 0.0075% before and 0.0054% after, nonlinearity at sf_m40 0.040% before and 0.036% after), because ngspice orders its matrix and its time steps differently. The pedestal bench at tt gave the same figures to the last digit. Read the gain spread and nonlinearity figures as good to about 0.02 points, which is a tenth of the tightest limit.
