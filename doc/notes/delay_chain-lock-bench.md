@@ -19,7 +19,7 @@ The deck also prints the chain's and the detector's supply power over a calibrat
 
 ## Results
 
-Every figure below is from the `lock` bench in one `make test` run on a clean clone (commit 1a4dd55), on the delay_chain and phase_detector schematics.
+Every figure below is from the `lock` bench in a `make test` run on a clean clone (commit 1a4dd55), on the delay_chain and phase_detector schematics. The run on commit 48704d9 gave the same figures.
 
 | Figure | tt | ss_m40 | ff_105 | sf_m40 | fs_105 |
 |---|---|---|---|---|---|
