@@ -1,63 +1,9 @@
 * cell transfer over five input levels
 
-.include $ROOT/build/xschem/sampling_array_small.spice
-
-* supplies and references
-Vdd vdd 0 {vdd}
-Vhost vhost 0 {vdd}
-Vref ref_src 0 0.6
-Rvb ref_src vb 10
-Rvc ref_src vc 10
-Ibias 0 ibias 10u
-Ibias_small 0 ibias_small 10u
-* hold vctrl at vb as the precharge does
-Rctrl ref_src vctrl 1k
-
-* five input levels from a 50 ohm source, one per 1.9 us
-.param level1=0.6 level2=0.75 level3=0.9 level4=1.05 level5=1.2
-Vlevel level_src 0 pwl(0 {level1} 1.9u {level1} 1.901u {level2} 3.8u {level2} 3.801u {level3}
-+ 5.7u {level3} 5.701u {level4} 7.6u {level4} 7.601u {level5})
-Rlevel level_src vin 50
-
-* host logic through kit buffers
-* One capture per level, each followed by 17 reads.
-Vain ain_src 0 pulse(0 {vdd} 100n 100p 100p 3.9n 1.9u 5)
-Vrd1 rd_src rd2 pulse(0 {vdd} 200n 100p 100p 20n 100n 17)
-Vrd2 rd2 rd3 pulse(0 {vdd} 2.1u 100p 100p 20n 100n 17)
-Vrd3 rd3 rd4 pulse(0 {vdd} 4.0u 100p 100p 20n 100n 17)
-Vrd4 rd4 rd5 pulse(0 {vdd} 5.9u 100p 100p 20n 100n 17)
-Vrd5 rd5 0 pulse(0 {vdd} 7.8u 100p 100p 20n 100n 17)
-xbuf_ain ain_src 0 0 vhost vhost a_in sky130_fd_sc_hd__buf_2
-xbuf_rd rd_src 0 0 vhost vhost rd_clk sky130_fd_sc_hd__buf_2
-
-* sequencer outputs from the host, through kit buffers
-.param read_period=1.9u read_count=5
-.include $ROOT/benches/host_readout.spice
-
-* array, amplifier and chain
-x_array vin vc out rbus wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 ptr1 ptr2 ptr3 ptr4 ptr5 ptr6 ptr7 ptr8 ptr9 ptr10 ptr11 ptr12 ptr13 ptr14 ptr15 ptr16 rd_en read_mode vdd 0 sampling_array
-x_amp vb rbus out rd_clk read_mode rd_en ptr_clk ibias nbias vdd 0 readout_amp
-x_chain a_in 0 wr_en vctrl trim0 trim1 trim2 trim3 nbias wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 tap ref vdd 0 delay_chain
-Cout out 0 2p
-
-* second channel whose cell 16 has a 20% smaller capacitor
-* It shares the write lines and pointer, and is read only at the first and the last level, to save
-* simulation time. Its read_mode and rd_clk are its own, so it stays in reset between those reads.
-Vread_mode_small read_mode_small_src 0 pulse(0 {vdd} 201n 100p 100p 1600n 7.6u 2)
-xbuf_read_mode_small read_mode_small_src 0 0 vhost vhost read_mode_small sky130_fd_sc_hd__buf_2
-Vrd_small1 rd_small_src rd_small2 pulse(0 {vdd} 200n 100p 100p 20n 100n 17)
-Vrd_small2 rd_small2 0 pulse(0 {vdd} 7.8u 100p 100p 20n 100n 17)
-xbuf_rd_small rd_small_src 0 0 vhost vhost rd_clk_small sky130_fd_sc_hd__buf_2
-x_array_small vin vc out_small rbus_small wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 ptr1 ptr2 ptr3 ptr4 ptr5 ptr6 ptr7 ptr8 ptr9 ptr10 ptr11 ptr12 ptr13 ptr14 ptr15 ptr16 rd_en_small read_mode_small vdd 0 sampling_array_small
-x_amp_small vb rbus_small out_small rd_clk_small read_mode_small rd_en_small ptr_clk_small ibias_small nbias_small vdd 0 readout_amp
-Cout_small out_small 0 2p
-
-* solve with KLU, several times faster on the whole channel
-* A tight reltol and trtol keep integration error well under the 0.1 mV that the cell figures resolve.
-.option klu reltol=1e-4 trtol=1
+.include $ROOT/benches/transfer_channel.spice
 
 .control
-save v(out) v(out_small) v(rd_clk) v(rd_clk_small) v(vin)
+save v(out) v(rd_clk) v(vin)
 tran 1n 9.52u
 meas tran level1_v avg v(vin) from=60n to=100n
 meas tran level2_v avg v(vin) from=1960n to=2000n
@@ -67,7 +13,5 @@ meas tran level5_v avg v(vin) from=7660n to=7700n
 set wr_singlescale
 set wr_vecnames
 wrdata readout.txt v(out) v(rd_clk)
-let small_out = v(out_small)
-wrdata small.txt small_out v(rd_clk_small)
 .endc
 .end

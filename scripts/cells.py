@@ -49,6 +49,14 @@ def spread_pct(gains):
     return float(np.sqrt(np.mean((gains - gains.mean()) ** 2)) / gains.mean() * 100)
 
 
+def small_cap_gains(levels, main_values, small_values):
+    """Gain of the small cell and of the same cell in the main channel over the first and last level."""
+    span = levels[-1] - levels[0]
+    if len(main_values) != 2 or len(small_values) != 2 or span <= 0:
+        raise MeasureError("need two values of each channel over a rising span")
+    return (small_values[1] - small_values[0]) / span, (main_values[1] - main_values[0]) / span
+
+
 def main(mode):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -76,6 +84,19 @@ def main(mode):
     if len(levels) != 5:
         raise MeasureError(f"run.log gives {len(levels)} levels, not 5")
     values = readouts(time, waves["out"], waves["rd_clk"], vdd, 5)
+
+    if mode == "small_cap":
+        # The small channel is read at the first and the last level only, so both channels'
+        # cell 16 is compared over those two.
+        print("small_cap: sampling 2 readouts of the small channel", file=sys.stderr)
+        small = read_wrdata(folder / "small.txt")
+        small_values = readouts(small["time"], small["small_out"], small["rd_clk_small"], vdd, 2)[:, 15]
+        small_gain, main_gain = small_cap_gains(levels, values[[0, -1], 15], small_values)
+        print(f"gain_cell16 = {main_gain:.6f}")
+        print(f"gain_small_cap_cell16 = {small_gain:.6f}")
+        print(f"gain_small_cap_change_pct = {(small_gain / main_gain - 1) * 100:.4f}")
+        return
+
     gains, deviations = transfer(levels, values)
     for index, (gain, deviation) in enumerate(zip(gains, deviations), 1):
         print(f"gain_cell{index} = {gain:.6f}")
@@ -86,21 +107,11 @@ def main(mode):
     print(f"gain_spread_pct = {spread_pct(gains):.4f}")
     print(f"nonlinearity_pct = {deviations.max() * 100:.4f}")
 
-    # the channel whose cell 16 has a 20% smaller capacitor
-    # It is read at the first and the last level only, so both channels' cell 16 is compared over those two.
-    small = read_wrdata(folder / "small.txt")
-    span = levels[-1] - levels[0]
-    small_values = readouts(small["time"], small["small_out"], small["rd_clk_small"], vdd, 2)[:, 15]
-    main_values = values[[0, -1], 15]
-    small_gain = (small_values[1] - small_values[0]) / span
-    main_gain = (main_values[1] - main_values[0]) / span
-    print(f"gain_small_cap_cell16 = {small_gain:.6f}")
-    print(f"gain_small_cap_change_pct = {(small_gain / main_gain - 1) * 100:.4f}")
 
 if __name__ == "__main__":
     try:
-        if len(sys.argv) != 2 or sys.argv[1] not in ("pedestal", "transfer"):
-            raise MeasureError("usage: cells.py pedestal|transfer")
+        if len(sys.argv) != 2 or sys.argv[1] not in ("pedestal", "transfer", "small_cap"):
+            raise MeasureError("usage: cells.py pedestal|transfer|small_cap")
         main(sys.argv[1])
     except MeasureError as error:
         print(f"cells: {error}", file=sys.stderr)

@@ -114,20 +114,29 @@ def servo_gain(errors):
     return float(np.median(ratios))
 
 
-def measure(waves, vdd):
-    time = waves["time"]
-    half = vdd / 2
-    for name in ("enable", "a_ref", "wr1", "wr16", "tap", "ref", "early", "lock_done",
-                 "trim0", "trim1", "trim2", "trim3", "fwr1", "fwr16", "fref"):
+def require(waves, names):
+    for name in names:
         if name not in waves:
             raise WaveError(f"no column {name}")
 
-    # enable and lock_done
+
+def enable_and_done(waves, half):
+    """Rise of enable and first rise of lock_done."""
+    time = waves["time"]
     enable = crossings(time, waves["enable"], half, True)
     done = crossings(time, waves["lock_done"], half, True)
     if len(enable) != 1 or len(done) < 1:
         raise WaveError("enable or lock_done edge missing")
-    start, done = enable[0], done[0]
+    return enable[0], done[0]
+
+
+def measure(waves, vdd):
+    """Rate, lock time and servo figures of the servo channel."""
+    time = waves["time"]
+    half = vdd / 2
+    require(waves, ("enable", "a_ref", "wr1", "wr16", "tap", "ref", "early", "lock_done",
+                    "trim0", "trim1", "trim2", "trim3"))
+    start, done = enable_and_done(waves, half)
 
     # every servo pair's rate
     pairs = pairs_of(crossings(time, waves["wr1"], half, False), crossings(time, waves["wr16"], half, False))
@@ -149,6 +158,34 @@ def measure(waves, vdd):
     if len(gaps) != 1:
         raise WaveError(f"expected one idle gap, found {len(gaps)}")
     locked, after_drop, after_gap = rates[drop - 1], rates[drop + 1], rates[gaps[0]]
+
+    # servo error per pair after the handover
+    errors = []
+    for t1, t16 in pairs[SERVO_FIRST_PAIR:drop]:
+        ref = ref_rises[(ref_rises > t1) & (ref_rises < t1 + 30e-9)]
+        tap = tap_falls[(tap_falls > t1 - 1e-9) & (tap_falls < t1 + 30e-9)]
+        if len(ref) and len(tap):
+            errors.append(tap[0] - ref[0])
+
+    return {
+        "fs_ghz": worst([locked, after_drop, after_gap]),
+        "fs_locked_ghz": locked,
+        "fs_after_drop_ghz": after_drop,
+        "fs_after_gap_ghz": after_gap,
+        "lock_time_us": lock_time(start, ends, rates, done) * 1e6,
+        "trim_code": pin_code(waves, half, done),
+        "servo_gain": servo_gain(errors),
+        "lock_error_ps": float(errors[-1] * 1e12) if errors else None,
+    }
+
+
+def measure_search(waves, vdd):
+    """Search decisions of the servo channel against a fixed-bias reference chain held at every code."""
+    time = waves["time"]
+    half = vdd / 2
+    require(waves, ("enable", "a_ref", "early", "lock_done", "trim0", "trim1", "trim2", "trim3",
+                    "fwr1", "fwr16", "fref"))
+    start, done = enable_and_done(waves, half)
 
     # search decisions, read as the sequencer does on each falling edge of a_ref,
     # each with the code on the trim pins while its pair ran
@@ -178,42 +215,28 @@ def measure(waves, vdd):
     for bit in (8, 4, 2, 1):
         if not early_fixed[code + bit]:
             code += bit
-    fixed_code = code
     steps = np.abs(np.diff(periods)) / periods[1:]
     lsb_found = max(steps[max(found - 1, 0)], steps[min(found, 14)])
 
-    # servo error per pair after the handover
-    errors = []
-    for t1, t16 in pairs[SERVO_FIRST_PAIR:drop]:
-        ref = ref_rises[(ref_rises > t1) & (ref_rises < t1 + 30e-9)]
-        tap = tap_falls[(tap_falls > t1 - 1e-9) & (tap_falls < t1 + 30e-9)]
-        if len(ref) and len(tap):
-            errors.append(tap[0] - ref[0])
-
     return {
-        "fs_ghz": worst([locked, after_drop, after_gap]),
-        "fs_locked_ghz": locked,
-        "fs_after_drop_ghz": after_drop,
-        "fs_after_gap_ghz": after_gap,
-        "lock_time_us": lock_time(start, ends, rates, done) * 1e6,
         "search_mismatches": sum(int(early != early_fixed[code]) for code, early in zip(tested, decisions)),
         "trim_code": found,
-        "fixed_code": fixed_code,
+        "fixed_code": code,
         "trim_lsb_pct": float(steps.max() * 100),
         "trim_lsb_found_pct": float(lsb_found * 100),
         "period_code0_ps": float(periods[0] * 1e12),
         "period_code15_ps": float(periods[15] * 1e12),
-        "servo_gain": servo_gain(errors),
-        "lock_error_ps": float(errors[-1] * 1e12) if errors else None,
     }
 
 
 def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
+    search = "--search" in argv[1:]
+    paths = [arg for arg in argv[1:] if arg != "--search"]
+    folder = Path(paths[0]) if paths else Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     print(f"reading {folder / WAVES} at vdd {vdd}", file=sys.stderr)
     try:
-        figures = measure(read_waves(folder / WAVES), vdd)
+        figures = (measure_search if search else measure)(read_waves(folder / WAVES), vdd)
     except WaveError as error:
         print(f"lock_edges: {error}", file=sys.stderr)
         return 1

@@ -51,3 +51,17 @@ def test_transfer_needs_levels():
         cells.transfer(LEVELS[:2], np.zeros((2, 16)))
     with pytest.raises(MeasureError):
         cells.transfer(LEVELS, np.zeros((5, 15)))
+
+
+def test_small_cap_gain_and_sign():
+    print("small cap: a cell that swings 0.6 V in the main channel and 0.594 V in the small one")
+    small, main = cells.small_cap_gains([0.6, 0.9, 1.2], [0.65, 1.25], [0.65, 1.244])
+    assert main == pytest.approx(1.0)
+    assert small == pytest.approx(0.99)
+    small, main = cells.small_cap_gains([0.6, 0.9, 1.2], [0.65, 1.244], [0.65, 1.25])
+    assert small / main - 1 == pytest.approx(0.6 / 0.594 - 1)
+
+
+def test_small_cap_needs_two_values():
+    with pytest.raises(MeasureError):
+        cells.small_cap_gains([0.6, 1.2], [0.65], [0.65, 1.25])

@@ -139,9 +139,17 @@ def test_whole_bench(tmp_path):
     assert figures["fs_ghz"] == pytest.approx(1.015, rel=1e-4)
     assert figures["lock_time_us"] == pytest.approx(1.084 - 0.040, abs=1e-3)
     assert figures["trim_code"] == 6
+    assert figures["servo_gain"] == pytest.approx(0.4, abs=0.01)
+    assert "search_mismatches" not in figures
+
+
+def test_search_against_reference(tmp_path):
+    print("search bench: the reference agrees with every decision")
+    write_waves(tmp_path, scenario())
+    figures = lock_edges.measure_search(lock_edges.read_waves(tmp_path / lock_edges.WAVES), VDD)
+    assert figures["trim_code"] == 6
     assert figures["fixed_code"] == 6
     assert figures["search_mismatches"] == 0
-    assert figures["servo_gain"] == pytest.approx(0.4, abs=0.01)
     assert figures["period_code0_ps"] == pytest.approx(1300, rel=1e-4)
     assert figures["trim_lsb_pct"] == pytest.approx(40 / (1300 - 15 * 40) * 100, rel=1e-3)
 
@@ -165,7 +173,7 @@ def test_lock_time_restarts_after_a_bad_pair(tmp_path):
 def test_mismatch_counted(tmp_path):
     print("bench: the reference calls code 6 early, the search did not")
     write_waves(tmp_path, scenario(fixed_early_from=6))
-    figures = lock_edges.measure(lock_edges.read_waves(tmp_path / lock_edges.WAVES), VDD)
+    figures = lock_edges.measure_search(lock_edges.read_waves(tmp_path / lock_edges.WAVES), VDD)
     assert figures["search_mismatches"] == 1
     assert figures["fixed_code"] == 5
 
@@ -195,3 +203,12 @@ def test_missing_column_fails(tmp_path):
     del waves["early"]
     write_waves(tmp_path, waves)
     assert lock_edges.main(["lock_edges.py", str(tmp_path)]) != 0
+
+
+def test_search_without_reference_fails(tmp_path):
+    print("input: search bench without the reference chain's columns")
+    waves = scenario()
+    del waves["fref"]
+    write_waves(tmp_path, waves)
+    assert lock_edges.main(["lock_edges.py", "--search", str(tmp_path)]) != 0
+    assert lock_edges.main(["lock_edges.py", str(tmp_path)]) == 0
