@@ -43,11 +43,14 @@ Xwrite vb_w rbus_w aout_w 0 0 0 vdd loop_rig
 * reset in read mode, into 2 pF and the top bus
 Xreset vb_r rbus_r aout_r high high high vdd loop_rig
 
-* read cell 1 with out at 0.6 V and at 1.2 V
+* read cell 1 with out at the ends of its range, 0.65 V and 1.28 V
+* The range is the input range plus the largest pedestal seen, so the read loop is judged where
+* its output stage has the least headroom.
 Xread vb_a rbus_a aout_a high 0 high vdd loop_rig
-Ldc_a aout_a rbus_a 1e15
+Vshift_a aout_a shift_a 0.05
+Ldc_a shift_a rbus_a 1e15
 Xread_high vb_h rbus_h aout_h high 0 high vdd loop_rig
-Vshift_h aout_h shift_h 0.6
+Vshift_h aout_h shift_h 0.68
 Ldc_h shift_h rbus_h 1e15
 
 .control
@@ -100,6 +103,24 @@ if a_write < -900
   let bad = 1
 end
 
+* read-mode amplifier gain at 1 kHz, output over input difference
+* The write-mode figure is a follower's, whose input common mode moves with the output, so the
+* first stage's common-mode rejection sets it. In read the common mode stays at vb. The read
+* bus floats in read, so vb also reaches it through the pair's gates and tail, and the return
+* ratio from H would read high there; the gain is therefore taken from the node voltages.
+let d_read = db(aout_a / (vb_a - rbus_a))
+let d_high = db(aout_h / (vb_h - rbus_h))
+let amp_read = -1000
+let amp_high = -1000
+meas ac amp_read find d_read at=1e3
+meas ac amp_high find d_high at=1e3
+if (amp_read < -900) | (amp_high < -900)
+  echo "error: no read-mode gain at 1 kHz"
+  let bad = 1
+end
+let read_amp_gain_low_db = amp_read
+let read_amp_gain_high_db = amp_high
+
 * keep the worse of each pair
 let crossover_reset_mhz = x_write / 1e6
 let pm_reset_deg = m_write
@@ -117,14 +138,16 @@ let phase_margin_deg = pm_reset_deg
 if pm_read_deg < pm_reset_deg
   let phase_margin_deg = pm_read_deg
 end
-let dc_gain_db = a_write
+let follower_loop_gain_db = a_write
 
 if bad = 0
   echo "crossover_reset_mhz = $&crossover_reset_mhz"
   echo "pm_reset_deg = $&pm_reset_deg"
   echo "crossover_read_mhz = $&crossover_read_mhz"
   echo "pm_read_deg = $&pm_read_deg"
-  echo "dc_gain_db = $&dc_gain_db"
+  echo "follower_loop_gain_db = $&follower_loop_gain_db"
+  echo "read_amp_gain_low_db = $&read_amp_gain_low_db"
+  echo "read_amp_gain_high_db = $&read_amp_gain_high_db"
   echo "phase_margin_deg = $&phase_margin_deg"
 end
 .endc
