@@ -4,7 +4,7 @@ LEAVES := sampling_array readout_amp delay_chain phase_detector
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists schematics rtl test signoff capture clean
+.PHONY: all setup netlists schematics rtl test signoff capture clean lock-search small-cap crossed
 
 all: netlists rtl
 
@@ -59,3 +59,17 @@ netlists: build/xschem/sampling_array_small.spice
 
 build/xschem/sampling_array_small.spice: build/xschem/sampling_array.spice scripts/small_cap.py
 	python3 scripts/small_cap.py $< $@
+
+# demonstrations kept out of CI, each at the five corners
+CORNERS := tt,ss_m40,ff_105,sf_m40,fs_105
+lock-search small-cap: all
+	@mkdir -p build/sweeps
+	signoff sim signoff/holdbank.toml $(subst -,_,$@) --corner $(CORNERS) -D worker=sweep > build/sweeps/$@.txt 2>&1; \
+	status=$$?; cat build/sweeps/$@.txt; exit $$status
+
+# shortest bench of each block at the crossed corners
+CROSSED := ff_105_1v62,ss_m40_1v98,ss_m40_lowrc,ff_105_highrc,tt_1v62,tt_1v98,tt_m40,tt_105
+crossed: all
+	@mkdir -p build/sweeps
+	signoff sim sweeps/crossed.toml bandwidth amp_loop skew readout lock --corner $(CROSSED) > build/sweeps/$@.txt 2>&1; \
+	status=$$?; cat build/sweeps/$@.txt; exit $$status
