@@ -4,7 +4,7 @@ LEAVES := sampling_array readout_amp delay_chain phase_detector
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists schematics rtl test signoff capture clean
+.PHONY: all setup netlists schematics schematic-compare rtl test signoff capture clean
 
 all: netlists rtl
 
@@ -17,10 +17,16 @@ xschem/%.sch: xschem/%.py xschem/sheet.py
 	python3 $<
 
 # netlist each leaf with xschem
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem -N $*.spice $*.sch
 	@test -s $@
+
+# compare the drawn leaves with the netlists of the generated sheets they replace
+# Run it by hand, never in CI. It netlists each old sheet from git history under build/compare.
+SHEETS_COMMIT := 13d14fe
+schematic-compare: netlists
+	bash scripts/schematic_compare.sh $(SHEETS_COMMIT) $(LEAVES)
 
 # set up a fresh machine
 setup:

@@ -1,0 +1,24 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 20 -30 20 30 {lab=y}
+N 20 0 80 0 {lab=y}
+N -20 -60 -20 60 {lab=a}
+N -60 0 -20 0 {lab=a}
+N 20 -90 20 -120 {lab=vdd}
+N 20 -60 50 -60 {lab=vdd}
+N 50 -120 50 -60 {lab=vdd}
+N 20 -120 50 -120 {lab=vdd}
+N 20 90 20 120 {lab=vss}
+N 20 60 50 60 {lab=vss}
+N 50 60 50 120 {lab=vss}
+N 20 120 50 120 {lab=vss}
+C {ipin.sym} -60 0 0 0 {name=p1 lab=a}
+C {opin.sym} 80 0 0 0 {name=p2 lab=y}
+C {iopin.sym} 20 -120 0 0 {name=p3 lab=vdd}
+C {iopin.sym} 20 120 0 0 {name=p4 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MN L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
