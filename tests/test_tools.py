@@ -11,9 +11,13 @@ from waves import MeasureError, read_wrdata
 ARRAY = """** sch_path: sampling_array.sch
 **.subckt sampling_array vin vc aout
 *+ rbus
-XC15 top bottom15 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-XC16 top bottom16 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+x_cell15 top bottom15 wr15 rd15 vc rbus vss sampling_cell
+x_cell16 top bottom16 wr16 rd16 vc rbus vss sampling_cell
 **.ends
+
+.subckt sampling_cell top bottom wr rd vc rbus vss
+XC top bottom sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+.ends
 """
 
 
@@ -21,13 +25,15 @@ def test_small_cap_shrinks_cell_16_alone():
     text = small_cap.shrink(ARRAY)
     assert ".subckt sampling_array_small vin vc aout" in text
     assert "+ rbus" in text
-    assert "XC16 top bottom16 sky130_fd_pr__cap_mim_m3_1 W=4 L=5" in text
-    assert "XC15 top bottom15 sky130_fd_pr__cap_mim_m3_1 W=5 L=5" in text
+    assert "x_cell16 top bottom16 wr16 rd16 vc rbus vss sampling_cell_small" in text
+    assert "x_cell15 top bottom15 wr15 rd15 vc rbus vss sampling_cell\n" in text
+    assert ".subckt sampling_cell_small top bottom wr rd vc rbus vss\nXC top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=5" in text
+    assert "XC top bottom sky130_fd_pr__cap_mim_m3_1 W=5 L=5" in text
 
 
 def test_small_cap_without_the_cell_fails():
     with pytest.raises(SystemExit):
-        small_cap.shrink(ARRAY.replace("XC16", "XC17"))
+        small_cap.shrink(ARRAY.replace("x_cell16", "x_cell17"))
 
 
 def test_bench_times_add_up(tmp_path):
