@@ -10,8 +10,8 @@ all: netlists rtl
 
 netlists: $(NETLISTS)
 
-# draw each leaf from its generator
-schematics: $(LEAVES:%=xschem/%.sch)
+# write the leaves that still come from a generator
+schematics: xschem/delay_chain.sch xschem/phase_detector.sch
 
 xschem/%.sch: xschem/%.py xschem/sheet.py
 	python3 $<

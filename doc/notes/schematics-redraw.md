@@ -1,0 +1,61 @@
+# Drawn leaf schematics
+
+The readout amplifier and the sampling array are drawn in xschem, and their sheets are the sources of their netlists. The amplifier, its bias branch and the compensation are wired with real wires, and net labels only join one group to another (the reset switch, the phase logic, the non-overlap delays, the wire load). The delay chain and the phase detector are still written by their generators, `xschem/delay_chain.py` and `xschem/phase_detector.py`, through `make schematics`.
+
+## Gate symbols
+
+Each gate has one symbol per size, with its own sheet of kit devices beneath it. Netgen does not apply instance parameters when it flattens a subcircuit: an inverter drawn with `wn` and `wp` parameters and instantiated at 0.42/0.84 was compared at its defaults of 0.84/1.68, so parametrised gates cannot be proven equal.
+
+| Symbol | NMOS W (um) | PMOS W (um) | Used in |
+|---|---|---|---|
+| inv_0p42_0p84 | 0.42 | 0.84 | readout_amp |
+| inv_0p84_1p68 | 0.84 | 1.68 | readout_amp |
+| inv_2_4 | 2 | 4 | readout_amp |
+| inv_0p65_1 | 0.65 | 1 | sampling_array |
+| inv_1_2 | 1 | 2 | sampling_array |
+| inv_0p42_1p26 | 0.42 | 1.26 | not yet placed |
+| nand2_0p84_0p84 | 0.84 | 0.84 | readout_amp |
+| nand2_0p65_1 | 0.65 | 1 | sampling_array |
+| nand2_0p42_0p42 | 0.42 | 0.42 | not yet placed |
+| nand3_0p84_0p84 | 0.84 | 0.84 | not yet placed |
+| nor2_0p42_1p68 | 0.42 | 1.68 | readout_amp |
+| nor2_0p65_2 | 0.65 | 2 | sampling_array |
+| nor3_0p42_1p68 | 0.42 | 1.68 | not yet placed |
+
+Every device has L = 0.15 um and carries the junction areas and perimeters that the generators wrote. In every stack, input a is the transistor nearest the output and the last input is nearest the rail. Where a generator named the inputs the other way round (the NOR gates of the amplifier and of the array), the drawing swaps the nets onto the pins, so each transistor keeps its place in the stack.
+
+Each leaf netlist carries the subcircuits of the gates it uses. A deck that includes two netlists with the same gate, such as the transfer bench with both arrays, gets identical definitions, and ngspice keeps the first one with the warning "redefinition of .subckt ..., ignored".
+
+## Sampling cell
+
+The cell symbol holds the MIM capacitor, the write switch and the read switch, and it is placed sixteen times in a row, in the order of the layout. Its pins are top, bottom, wr, rd, vc, rbus and vss. The bottom plate is brought out as a pin, so the nets bottom1 to bottom16 and their 1 fF wire loads stay at the array level, and the testbenches still probe v(xdut.bottomN). The read lines rd1 to rd16 and the mode switch gates are array nets as before, so no bench probe had to change.
+
+The array with a smaller cell 16 is built by `scripts/small_cap.py`. It copies the cell subcircuit as sampling_cell_small, with the capacitor width scaled by 0.8, and points x_cell16 at the copy.
+
+## Equality with the generated sheets
+
+`make schematic-compare` netlists each drawn leaf and each generated sheet of commit 13d14fe, which it takes from git history into build/compare. It then checks the port list and its order, runs `netgen -batch lvs` with the kit's sky130A_setup.tcl, and compares every device parameter with `scripts/device_params.py`, because the kit's setup drops ad, as, pd, ps, nrd, nrs and nf before netgen compares. Run it by hand. It is not part of `make test`.
+
+| Leaf | Ports and order | netgen | Device parameters |
+|---|---|---|---|
+| readout_amp | same | circuits match uniquely, no property errors | all 83 devices the same |
+| sampling_array | same | circuits match uniquely, no property errors | all 211 devices the same |
+| delay_chain | not drawn | not run | not run |
+| phase_detector | not drawn | not run | not run |
+
+## Testbench figures
+
+Each bench was run once at tt with `signoff sim signoff/holdbank.toml BENCH --corner tt -D worker=sch`, first on the generated netlists and then on the drawn ones.
+
+| Bench | Figure | Generated | Drawn |
+|---|---|---|---|
+| amp_loop | phase_margin_deg | 72.023 | 72.023 |
+| amp_loop | crossover_reset_mhz | 145.35 | 145.35 |
+| amp_loop | crossover_read_mhz | 45.876 | 45.876 |
+| amp_loop | dc_gain_db | 87.384 | 87.384 |
+| amp_loop | x_read (Hz) | 4.6176e+07 | 4.6173e+07 |
+| amp_loop | m_read (deg) | 89.371 | 89.372 |
+| bandwidth | input_bandwidth (MHz) | 942.677 | 942.677 |
+| skew | skew_rms_ps, no mismatch | 28.422 | not run |
+
+The bandwidth bench gave every measure the same to the last digit. The amp_loop bench moved in the fifth digit of its read-phase figures only, because the drawn netlist lists the devices in another order and ngspice orders its matrix differently. The skew bench was run with `--samples 0`, so it gave the nominal figure and left the mismatch row out. It was run on the generated delay chain only, and the lock bench was not run.
