@@ -4,23 +4,29 @@ LEAVES := sampling_array readout_amp delay_chain phase_detector
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists schematics rtl test signoff capture clean lock-search small-cap crossed
+.PHONY: all setup netlists schematics schematic-compare rtl test signoff capture clean lock-search small-cap crossed
 
 all: netlists rtl
 
 netlists: $(NETLISTS)
 
-# draw each leaf from its generator
-schematics: $(LEAVES:%=xschem/%.sch)
+# write the leaves that still come from a generator
+schematics: xschem/delay_chain.sch xschem/phase_detector.sch
 
 xschem/%.sch: xschem/%.py xschem/sheet.py
 	python3 $<
 
 # netlist each leaf with xschem
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem -N $*.spice $*.sch
 	@test -s $@
+
+# compare the drawn leaves with the netlists of the generated sheets they replace
+# Run it by hand, never in CI. It netlists each old sheet from git history under build/compare.
+SHEETS_COMMIT := 13d14fe
+schematic-compare: netlists
+	bash scripts/schematic_compare.sh $(SHEETS_COMMIT) $(LEAVES)
 
 # set up a fresh machine
 setup:
