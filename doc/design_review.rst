@@ -154,3 +154,157 @@ figures. Four faults were found, and the plan was changed again before any of it
      - The sine is written at pi/2 at cell 1, referred to the measured fall of write line 1. The worst
        errors are then 0.09 rad for a correct readout and 0.85 rad or more for any wrong one.
      - pytest cases of the capture measurement, each at a lag of 0, 0.3 and 1 ns
+
+Review of the first cut
+-----------------------
+
+The first cut met every binding transistor row on the schematics at the five locked corners, with
+little margin on two of them. A reading of its sign-off waves found the cases below. Rows F2 to F4
+and F6 change the architecture, so the changed plan was reviewed before any of it was built, by a
+reviewer who got only the specification, the plan and the changes. That reviewer worked cases by
+hand and with short ngspice runs of single devices and lumped circuits. Its findings are rows V1 to
+V12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Each leaf sheet was written by a grid writer that drew no wire and hung a label on every pin,
+       so a designer could not see a cell, a bus or the order of the switches.
+     - blocks review of the circuit
+     - The leaves are drawn in xschem with symbols for the cell and the gates, and each drawing was
+       found equal to the sheet it replaced by netgen and a comparison of every device parameter.
+     - ``make schematic-compare`` (by hand); the note on the redrawn schematics
+   * - F2
+     - Element 1 is driven by a gate's 47 ps edge and the others by 490 ps write-line edges. At ff_105
+       element 1 takes 0.674 ns and the other 15 take 1.020 ns, so f_s reads 0.98035 GS/s.
+     - blocks fs_locked (0.04% left)
+     - A lead element, loaded like a write line, ahead of element 1 and the same element in the A_ref
+       path, with the inversion matched between the two paths.
+     - ``lock`` at every corner
+   * - F3
+     - The starving devices sit in triode until their element fires, so each burst pulls vbp down by
+       11 mV and bows the intervals by 30.8 ps rms at tt without mismatch.
+     - degrades sampling_skew, spends 0.4% of fs_locked
+     - Keep the starving device's drain from swinging (a cascode, or a steered current), then size the
+       element's devices from a split of the random skew.
+     - ``skew`` without mismatch at every corner and with 10 samples at tt
+   * - F4
+     - A lone pump pulse moves vctrl by 4.0 mV (tt) to 6.4 mV (ff_105) with the share switch open, and
+       the restore dips vctrl by 9.9 mV during the next burst; after the dropped pair f_s moves 0.5%.
+     - degrades fs_locked
+     - Bound each pump pulse, steer idle pump current into a node held by a follower of vctrl, and make
+       C_s several times C_p.
+     - ``lock`` (pairs after the dropped A_ref and after the gap)
+   * - F5
+     - When a write switch opens its cell stops loading the top bus, so the held samples run slower
+       than the write lines that the servo and the f_s row measure.
+     - degrades fs_locked as seen by the user
+     - Measure the held-sample rate against the write-line rate in one run.
+     - ``transfer`` (a ramp capture, held_rate_ratio)
+   * - F6
+     - R_in of M_in changes by 64 ohm over the input range at ss_m40, so cell 1's lag moves by 60 to 70 ps
+       with the input level.
+     - degrades sndr, and the fixed sampling instant that the design relies on
+     - A bootstrapped input switch.
+     - ``bandwidth`` prints the group delay of cells 1 and 16 at each level
+   * - F7
+     - amp_loop gave 42.4 dB of DC gain at fs_105, which predicts a read gain of 0.975, while the
+       transfer bench gave 0.9949.
+     - minor
+     - The 42.4 dB is the follower's loop gain in write mode, set by the first stage's common-mode
+       response. amp_loop now prints the read-mode gain at 0.65 V and 1.28 V out (52 dB at fs_105),
+       which agrees with the transfer bench. The read-mode return ratio reads high because vb reaches
+       the floating read bus through the input pair, so the read-mode phase margin needs a
+       loop-breaking method.
+     - ``amp_loop``; the note on the amplifier's gain figures
+   * - F8
+     - The f_s row had 0.04% left at ff_105 and the phase margin 4.9 degrees.
+     - margins
+     - Design targets: f_s of write lines and held samples within 1% at every locked corner, phase
+       margin of 65 degrees, bandwidth of 600 MHz extracted at ss_m40, settling within 50 ns, power
+       under 1.2 mW at tt.
+     - the README lists every target missed
+   * - F9
+     - The benches took 200 minutes of single-thread time, and a 2-core CI machine refuses a run past
+       120 minutes.
+     - blocks landing on a 2-core machine
+     - The fixed-bias search check and the smaller-cell demonstration leave the CI benches and become
+       ``make lock-search`` and ``make small-cap``.
+     - the per-bench times that CI prints
+   * - V1
+     - Widening M_in brings R_in to 27 ohm but leaves cell 1's lag change near 33 ps at ss_m40,
+       because M_in's own capacitance changes with level behind the 50 ohm source.
+     - degrades sndr
+     - The input switch is bootstrapped rather than widened (F6).
+     - ``bandwidth`` group delays
+   * - V2
+     - A held-sample f_s measured at a fixed chain bias is not 1 GS/s at the outer corners, so a row on
+       it would fail for a reason that has nothing to do with the held samples.
+     - blocks the new row
+     - Hold the ratio of the held-sample rate to the write-line rate of the same run (F5).
+     - ``transfer``
+   * - V3
+     - With a lead element in each path, the A_ref path has one inverter more than the A_in path, which
+       adds 14 to 38 ps to 16 T over the corners.
+     - degrades fs_locked
+     - Match the inversion in the two paths.
+     - ``lock`` (lock_error_ps and f_s at every corner)
+   * - V4
+     - The two lead elements sit in opposite paths, so their mismatch moves 16 T directly, about 29 ps
+       rms if they match like the counted elements.
+     - degrades fs_locked
+     - Size the two lead elements for matching.
+     - a mismatch run of ``lock`` outside CI
+   * - V5
+     - Recomputed with V3, V4 and F5, the f_s budget comes to 367 ps for held samples against 300 ps.
+     - degrades fs_locked
+     - V3 and V4 remove most of it, and F5 is measured.
+     - ``lock`` and ``transfer``
+   * - V6
+     - A pump pulse that ends a fixed time after its own start cancels up against dn and removes the
+       detector's gain.
+     - blocks fs_locked and lock_time if built so
+     - Each pulse ends at the earlier of the normal reset and its own start plus about 3 ns.
+     - ``lock``
+   * - V7
+     - The servo gain spread over the corners (0.23 to 0.95) cannot fit the 0.2 to 0.8 window by the
+       pump current alone.
+     - minor, the loop is stable below 2
+     - The window is 0.2 to 1.0.
+     - ``lock`` prints servo_gain
+   * - V8
+     - A dump node held by a fixed diode stack gives a detector offset that moves with vctrl, 31 to
+       110 ps in 16 T.
+     - degrades fs_locked
+     - The dump node follows vctrl.
+     - ``lock``
+   * - V9
+     - ss at 1.62 V and 105 C is the weakest corner of M_in (R_in 155 ohm) and was in no corner list.
+     - minor
+     - The corner is added to the crossed corners.
+     - ``make crossed``: 601 MHz there on the schematic
+   * - V10
+     - The gain figures of F7 imply a read feedback factor of 0.30, not 0.4, and both gains are under
+       the 66 dB budget.
+     - minor
+     - F7 settles the figures. The read feedback factor is near 0.45 at 1 kHz at fs_105.
+     - ``amp_loop``
+   * - V11
+     - The power budget undercounts an always-on chain: 19 elements, the larger pump current and the new
+       references give about 1.17 mW.
+     - minor
+     - The budget is kept under 1.2 mW at tt and measured.
+     - ``capture`` power at tt
+   * - V12
+     - A steered element of about nine transistors departs from the specification's "five-transistor
+       starved inverters".
+     - conflict with the specification's words
+     - The cascode alone is tried first, and any departure is stated in the design notes.
+     - ``skew``

@@ -1,0 +1,35 @@
+# Crossed corners
+
+The locked corners pair slow transistors with low supply and cold, and fast transistors with high supply and heat. The specification's ranges also allow the crossings below, and `make crossed` runs the shortest bench of each block at each of them (sweeps/crossed.toml, kept out of CI). The skew bench runs there without mismatch, at trim code 2 and vctrl at vb, so its period is not 1 ns away from tt and its residual is the systematic part only.
+
+| Crossing | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| ff_105_1v62 | ff | 1.62 V | 105 C | low |
+| ss_m40_1v98 | ss | 1.98 V | -40 C | high |
+| ss_m40_lowrc | ss | 1.62 V | -40 C | low |
+| ff_105_highrc | ff | 1.98 V | 105 C | high |
+| ss_105_1v62 | ss | 1.62 V | 105 C | high |
+| tt_1v62, tt_1v98 | tt | 1.62 V, 1.98 V | 27 C | nominal |
+| tt_m40, tt_105 | tt | 1.8 V | -40 C, 105 C | nominal |
+
+## Results
+
+Every figure is from `signoff sim sweeps/crossed.toml bandwidth amp_loop skew readout lock` on commit 48dabb5, on the schematics of all four leaves. The ss_105_1v62 crossing was added after that run, from a case of the design review, and was run on the same circuit with bandwidth, amp_loop and skew only.
+
+| Crossing | bw_mhz | phase_margin_deg | settle_ns | fs_ghz | lock_time_us | trim_code | skew_rms_ps, no mismatch |
+|---|---|---|---|---|---|---|---|
+| ff_105_1v62 | 936.7 | 64.2 | 33.6 | 1.0135 | 1.045 | 0 | 22.0 |
+| ss_m40_1v98 | 976.9 | 71.0 | 33.0 | 1.0064 | 1.045 | 11 | 35.4 |
+| ss_m40_lowrc | 915.1 | 64.1 | 30.6 | 0.9949 | 1.045 | 11 | 27.0 |
+| ff_105_highrc | 931.3 | 78.6 | 32.5 | 0.9815 | 1.045 | 7 | 61.3 |
+| ss_105_1v62 | 601.1 | 75.8 | not run | not run | not run | not run | 20.9 |
+| tt_1v62 | 829.7 | 71.7 | 33.8 | 1.0045 | 1.045 | 1 | 21.9 |
+| tt_1v98 | 1070.7 | 72.0 | 32.2 | 0.9972 | 1.045 | 5 | 40.0 |
+| tt_m40 | 1079.3 | 71.4 | 32.2 | 1.0057 | 1.045 | 5 | 31.4 |
+| tt_105 | 840.3 | 70.9 | 32.5 | 0.9936 | 1.045 | 1 | 28.2 |
+
+No block stopped working and no row was missed at any crossing, so no crossing is kept as a row of its own. Three cases come closest and are watched after every change of the chain or the input switch:
+
+- ff_105_highrc gives 0.9815 GS/s, 0.15% inside the f_s row. It is the fast element 1 of the first cut, made worse by the high passives, which slow the vctrl converter and the elements (1.46 ns at code 2).
+- ff_105_1v62 locks at trim code 0, the slow end of the trim range, because the chain runs at 0.73 ns at code 2 there. The servo covered the rest, but the trim range has no code left at that end.
+- ss_105_1v62 gives the lowest input bandwidth of any corner or crossing, 601 MHz, because M_in's mobility falls with heat while its threshold gains little at 1.62 V.
