@@ -12,10 +12,9 @@ of a large gate has reached the rail first.} -380 -840 0 0 0.2 0.2 {}
 T {M_in enable} -1030 -345 0 0 0.15 0.15 {}
 T {M_out enable} -1030 -545 0 0 0.15 0.15 {}
 T {connect vin to the top bus and the top bus to aout
-The native device carries mid-range, where the LVT NMOS is off and the LVT PMOS
-has little overdrive at ss_m40. M_in gives 55 to 119 ohm at ss_m40 and 86 to
-140 ohm at fs_105 over 0.6 to 1.2 V. M_out gives 157 to 291 ohm over 0.55 to
-1.25 V at ss_m40 and fs_105.} -1080 -300 0 0 0.2 0.2 {}
+The plain M_in holds the bus at vin outside a burst. Its native device carries
+mid-range, where the LVT NMOS is off and the LVT PMOS has little overdrive at
+ss_m40. M_out gives 157 to 291 ohm over 0.55 to 1.25 V at ss_m40 and fs_105.} -1080 -300 0 0 0.2 0.2 {}
 T {native, with the TG under 150 ohm
 at 0.6 to 1.2 V, ss_m40} -1080 20 0 0 0.15 0.15 {}
 T {low end} -900 20 0 0 0.15 0.15 {}
@@ -27,6 +26,15 @@ T {sixteen cells, in the order of the layout} 0 -200 0 0 0.3 0.3 {}
 T {form each read line from ptr and rd_en} 0 280 0 0 0.3 0.3 {}
 T {estimated wire load
 The top bus takes the 0.1 pF of wiring in the bandwidth budget.} -1040 560 0 0 0.2 0.2 {}
+T {bootstrap M_in while a write line is high
+wr16 is high from the leading edge of A_in to the end of the burst. Outside that
+window CB is charged to vdd and the plain switch alone holds the bus at vin.
+Inside it CB sits between vin and the gate of MBS, so its V_GS stays near vdd.} -2200 -560 0 0 0.2 0.2 {}
+T {boost window} -2150 -345 0 0 0.15 0.15 {}
+T {3.3 V devices wherever a gate
+or drain rises above vdd} -2200 20 0 0 0.15 0.15 {}
+T {takes B to vin at once,
+so the boost settles at ss_m40} -1600 20 0 0 0.15 0.15 {}
 N -980 -80 4800 -80 {lab=top}
 N -100 80 4780 80 {lab=vc}
 N -160 120 4800 120 {lab=rbus}
@@ -241,6 +249,61 @@ N 1560 650 1560 670 {lab=wr13}
 N 1640 650 1640 670 {lab=wr14}
 N 1720 650 1720 670 {lab=wr15}
 N 1800 650 1800 670 {lab=wr16}
+N -2140 -440 -1860 -440 {lab=vdd}
+N -2140 -360 -1860 -360 {lab=vss}
+N -2180 -410 -2140 -410 {lab=wr16}
+N -2180 -390 -2140 -390 {lab=in_on}
+N -2060 -400 -2020 -400 {lab=boost_n}
+N -1940 -400 -1900 -400 {lab=boost_on}
+N -1820 -400 -1780 -400 {lab=boost_off}
+N -2100 -280 -2100 -260 {lab=boot}
+N -2100 -280 -2080 -280 {lab=boot}
+N -2080 -280 -1940 -280 {lab=boot}
+N -1940 -280 -1940 -260 {lab=boot}
+N -1940 -280 -1920 -280 {lab=boot}
+N -1920 -280 -1800 -280 {lab=boot}
+N -1800 -280 -1800 -260 {lab=boot}
+N -2100 -230 -2080 -230 {lab=boot}
+N -2080 -230 -2080 -280 {lab=boot}
+N -1940 -230 -1920 -230 {lab=boot}
+N -1920 -230 -1920 -280 {lab=boot}
+N -2140 -230 -2160 -230 {lab=gate}
+N -2160 -230 -2160 -140 {lab=gate}
+N -2160 -140 -2100 -140 {lab=gate}
+N -2100 -140 -1980 -140 {lab=gate}
+N -1980 -140 -1940 -140 {lab=gate}
+N -1940 -140 -1860 -140 {lab=gate}
+N -2100 -140 -2100 -80 {lab=gate}
+N -1940 -200 -1940 -140 {lab=gate}
+N -1980 -140 -1980 -50 {lab=gate}
+N -1860 -140 -1860 -50 {lab=gate}
+N -1860 -50 -1840 -50 {lab=gate}
+N -1800 -200 -1800 -110 {lab=boot_low}
+N -1800 -110 -1800 -80 {lab=boot_low}
+N -1800 -110 -1660 -110 {lab=boot_low}
+N -1660 -110 -1660 -80 {lab=boot_low}
+N -1660 -110 -1540 -110 {lab=boot_low}
+N -1540 -110 -1540 -80 {lab=boot_low}
+N -2100 -200 -2100 -180 {lab=vdd}
+N -1980 -230 -2000 -230 {lab=boost_off}
+N -2140 -50 -2160 -50 {lab=boost_off}
+N -2100 -20 -2100 0 {lab=vss}
+N -2100 -50 -2080 -50 {lab=vss}
+N -1940 -80 -1940 -100 {lab=top}
+N -1940 -20 -1940 0 {lab=vin}
+N -1940 -50 -1920 -50 {lab=vss}
+N -1800 -20 -1800 0 {lab=vin}
+N -1800 -50 -1780 -50 {lab=vss}
+N -1700 -50 -1720 -50 {lab=boost_off}
+N -1660 -20 -1660 0 {lab=vss}
+N -1660 -50 -1640 -50 {lab=vss}
+N -1580 -50 -1600 -50 {lab=boost_on}
+N -1540 -20 -1540 0 {lab=vin}
+N -1540 -50 -1520 -50 {lab=vss}
+N -1420 -80 -1420 -100 {lab=vin}
+N -1420 -20 -1420 0 {lab=boot_low}
+N -1460 -50 -1480 -50 {lab=boost_off}
+N -1420 -50 -1400 -50 {lab=vdd}
 C {iopin.sym} -1040 0 2 0 {name=p1 lab=vin}
 C {iopin.sym} -100 80 2 0 {name=p2 lab=vc}
 C {iopin.sym} -320 0 0 0 {name=p3 lab=aout}
@@ -515,3 +578,45 @@ C {lab_pin.sym} 1640 650 3 0 {name=lw34 sig_type=std_logic lab=wr14}
 C {lab_pin.sym} 1720 650 3 0 {name=lw35 sig_type=std_logic lab=wr15}
 C {lab_pin.sym} 1800 650 3 0 {name=lw36 sig_type=std_logic lab=wr16}
 C {lab_pin.sym} -1040 730 0 0 {name=lw37 sig_type=std_logic lab=vss}
+C {nand2_0p42_0p42.sym} -2100 -400 0 0 {name=x_boost}
+C {inv_0p65_1.sym} -1980 -400 0 0 {name=x_boost_on}
+C {inv_2_4.sym} -1860 -400 0 0 {name=x_boost_off}
+C {lab_pin.sym} -2140 -440 0 0 {name=lb1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -2140 -360 0 0 {name=lb2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -2180 -410 0 0 {name=lb3 sig_type=std_logic lab=wr16}
+C {lab_pin.sym} -2180 -390 0 0 {name=lb4 sig_type=std_logic lab=in_on}
+C {lab_wire.sym} -2040 -400 0 0 {name=lb5 sig_type=std_logic lab=boost_n}
+C {lab_wire.sym} -1920 -400 0 0 {name=lb6 sig_type=std_logic lab=boost_on}
+C {lab_pin.sym} -1780 -400 0 1 {name=lb7 sig_type=std_logic lab=boost_off}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -2120 -230 0 0 {name=MBC L=0.5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1960 -230 0 0 {name=MBT L=0.5 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1800 -230 0 0 {name=CB model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -2120 -50 0 0 {name=MBG L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} -1960 -50 0 0 {name=MBS L=0.5 W=100 nf=1 mult=1 ad=29 pd=200.58 as=29 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1820 -50 0 0 {name=MBV L=0.5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1680 -50 0 0 {name=MBL L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1560 -50 0 0 {name=MBN L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1440 -50 0 0 {name=MBP L=0.35 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -2100 -180 0 1 {name=lb8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -2000 -230 0 0 {name=lb9 sig_type=std_logic lab=boost_off}
+C {lab_pin.sym} -2160 -50 0 0 {name=lb10 sig_type=std_logic lab=boost_off}
+C {lab_pin.sym} -2100 0 0 1 {name=lb11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -2080 -50 0 1 {name=lb12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1940 -100 0 1 {name=lb13 sig_type=std_logic lab=top}
+C {lab_pin.sym} -1940 0 0 1 {name=lb14 sig_type=std_logic lab=vin}
+C {lab_pin.sym} -1920 -50 0 1 {name=lb15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1800 0 0 1 {name=lb16 sig_type=std_logic lab=vin}
+C {lab_pin.sym} -1780 -50 0 1 {name=lb17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1720 -50 0 0 {name=lb18 sig_type=std_logic lab=boost_off}
+C {lab_pin.sym} -1660 0 0 1 {name=lb19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1640 -50 0 1 {name=lb20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1600 -50 0 0 {name=lb21 sig_type=std_logic lab=boost_on}
+C {lab_pin.sym} -1540 0 0 1 {name=lb22 sig_type=std_logic lab=vin}
+C {lab_pin.sym} -1520 -50 0 1 {name=lb23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1420 -100 0 1 {name=lb24 sig_type=std_logic lab=vin}
+C {lab_pin.sym} -1420 0 0 1 {name=lb25 sig_type=std_logic lab=boot_low}
+C {lab_pin.sym} -1480 -50 0 0 {name=lb26 sig_type=std_logic lab=boost_off}
+C {lab_pin.sym} -1400 -50 0 1 {name=lb27 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} -2000 -280 0 0 {name=lb28 sig_type=std_logic lab=boot}
+C {lab_wire.sym} -2040 -140 0 0 {name=lb29 sig_type=std_logic lab=gate}
+C {lab_wire.sym} -1740 -110 0 0 {name=lb30 sig_type=std_logic lab=boot_low}
