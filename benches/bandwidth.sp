@@ -47,8 +47,8 @@ Vlow low 0 0
 Xdut vin vc aout rbus wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16
 + low low low low low low low low low low low low low low low low low low vdd 0 sampling_array
 
-* A 5 ps step and the tight vntol and abstol hold the integration error of the 20 mV step under 0.1%.
-.option reltol=1e-4 vntol=1n abstol=1f
+* A 5 ps step and a vntol of 0.1 uV hold the integration error of the 20 mV step under 0.1%.
+.option reltol=1e-4 vntol=1e-7
 
 .control
 save v(src) v(vin) v(xdut.top) v(xdut.bottom1) v(xdut.bottom16) i(Vin_probe)

@@ -1,5 +1,5 @@
 # Bandwidth bench initial point
 
-The `bandwidth` bench first ran with reltol=1e-5. At ss_m40 on the bootstrapped array, ngspice stopped at the initial point of the transient with "Timestep too small; initial timepoint: trouble with node xdut.in_off", so `signoff sim` gave no value for bw_mhz there (run on commit 768b85d, schematic). The same deck had converged outside `signoff sim`, where the kit's standard cells came from another file and the devices were listed in another order.
+The `bandwidth` bench first ran with reltol=1e-5, vntol=1n and abstol=1f. At ss_m40 on the bootstrapped array, ngspice stopped at the first step of the transient with "Timestep too small; initial timepoint: trouble with node xdut.in_off", so `signoff sim` gave no value for bw_mhz there (schematic, commit 768b85d). Raising reltol to 1e-4 alone did not help under `signoff sim`, which runs ngspice in its hsa compatibility mode, although the same deck converged in plain ngspice.
 
-The bench now uses reltol=1e-4 and keeps vntol=1n and abstol=1f, which hold the error on the 20 mV step. On the old M_in at tt both settings gave the same lags to 0.001 ps and the same bandwidth to 0.1 MHz, and on a copy of the failing ss_m40 deck reltol=1e-4 converged and gave a lag change of 6.04 ps and 1420 MHz.
+The cause was vntol. Logic nodes such as in_off settle a few nanovolts from the rail, and a 1 nV tolerance on them cannot be met. The bench now uses reltol=1e-4 and vntol=1e-7, which is still 5 parts per million of the 20 mV step. At tt the lags, R_in and bw_mhz came out the same to the last printed digit as with the tight setting, and ss_m40 converged (both with `signoff sim` on the schematic).
