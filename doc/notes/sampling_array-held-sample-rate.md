@@ -28,4 +28,4 @@ Every figure is from the schematic, by `signoff sim signoff/holdbank.toml transf
 
 At tt the chain runs at about 0.77 ns per element at its fixed bias. Each cell samples about 0.21 to 0.26 ns before its write line falls through half the supply, and this lead shrinks by about 3 ps per interval from cell 1 to cell 16, which is the effect described above. With R_in now near 12 ohm, most of what remains is the 50 ohm source resistance times the capacitance of each opened cell, so a lower R_in cannot remove it. The errors about a line (from -23 ps to +38 ps) follow the same bow as the write lines themselves, which comes from the chain and not from the input path.
 
-The figures before the change (gain_spread_pct and nonlinearity_pct of the sign-off run in the README, no ramp capture) cannot be compared for the ratio. The old M_in was not run with the ramp capture, and the other corners were not run.
+The ramp capture was run at tt only, and not with the plain M_in, so this note has no figure from before the change and none from the outer corners. The run took about 19 minutes of ngspice CPU time on a shared machine, against about 11 minutes for the bench before the ramp and the bootstrapped switch were added, so its share of the CI time must be measured again on a quiet machine.
