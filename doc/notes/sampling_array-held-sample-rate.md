@@ -25,7 +25,10 @@ Every figure is from the schematic, by `signoff sim signoff/holdbank.toml transf
 | Corner | held_rate_gsps | write_rate_gsps | held_rate_ratio | instant_error_rms_ps | gain_spread_pct | nonlinearity_pct |
 |---|---|---|---|---|---|---|
 | tt | 1.29207 | 1.29716 | 0.99608 | 18.60 | 0.0058 | 0.0100 |
+| tt, plain M_in | 1.28940 | 1.29737 | 0.99386 | 17.97 | 0.0068 | 0.0117 |
+
+The row for the plain M_in comes from the same deck run with plain ngspice, with the sampling_array subcircuit of commit 0abc378 in place of the new one.
 
 At tt the chain runs at about 0.77 ns per element at its fixed bias. Each cell samples about 0.21 to 0.26 ns before its write line falls through half the supply, and this lead shrinks by about 3 ps per interval from cell 1 to cell 16, which is the effect described above. With R_in now near 12 ohm, most of what remains is the 50 ohm source resistance times the capacitance of each opened cell, so a lower R_in cannot remove it. The errors about a line (from -23 ps to +38 ps) follow the same bow as the write lines themselves, which comes from the chain and not from the input path.
 
-The ramp capture was run at tt only, and not with the plain M_in, so this note has no figure from before the change and none from the outer corners. The run took about 19 minutes of ngspice CPU time on a shared machine, against about 11 minutes for the bench before the ramp and the bootstrapped switch were added, so its share of the CI time must be measured again on a quiet machine.
+The bootstrapped switch moved the ratio from 0.99386 to 0.99608 at tt. The ramp capture was run at tt only, so this note has no figure from the outer corners. The run took about 19 minutes of ngspice CPU time on a shared machine, against about 11 minutes for the bench before the ramp and the bootstrapped switch were added, so its share of the CI time must be measured again on a quiet machine.
