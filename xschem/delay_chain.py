@@ -12,6 +12,10 @@ ELEMENTS = 16
 STARVE_W, STARVE_L = 2, 3
 DIODE_UNITS = 9
 
+# cascode of the starving device and its bias
+CASCODE_W, CASCODE_L = 4, 0.35
+CASCODE_SINK_W = 1.2
+
 # trim and control currents, as mirrors of the 10 uA master diode (nfet 2/1)
 BASE_W = 3.8
 LSB_W, LSB_L = 0.47, 2
@@ -61,7 +65,9 @@ def element(index, a, y, note=""):
     # leading edge of all 16 lines does not kick vbp.
     pmos(f"MPS{index}", f"x{index}", "vbp", "vdd", STARVE_W, STARVE_L, kind="pfet_01v8_lvt", nf=2,
          note="starving 2/3 LVT in two fingers, 6 um2; LVT keeps vbp up at ss_m40" if index == 1 else note)
-    pmos(f"MPI{index}", f"s{index}", a, f"x{index}", 0.42, note="minimum, small charge shared from x" if index == 1 else "")
+    pmos(f"MPC{index}", f"c{index}", "vcas", f"x{index}", CASCODE_W, CASCODE_L, kind="pfet_01v8_lvt", nf=2,
+         note="cascode holds the starving drain" if index == 1 else "")
+    pmos(f"MPI{index}", f"s{index}", a, f"c{index}", 0.42, note="minimum, small charge shared from c" if index == 1 else "")
     nmos(f"MNI{index}", f"s{index}", a, "vss", 1.5)
     nmos(f"MN2_{index}", y, f"s{index}", "vss", 2, note="2/0.15, its gate is most of the starved node" if index == 1 else "")
     pmos(f"MP2_{index}", y, f"s{index}", "vdd", 3)
@@ -89,6 +95,12 @@ for unit in range(DIODE_UNITS):
     pmos(f"MPD{unit}", "vbp", "vbp", "vdd", STARVE_W, STARVE_L, kind="pfet_01v8_lvt", nf=2,
          note="diode 9x the starving device, for bias settling in 30 ns" if unit == 0 else "")
 
+# cascode bias
+# A copy of the starving device at a little more than the element current puts vcas one
+# starving gate drive below vdd, so the wide cascode leaves the starving device about 0.4 V.
+pmos("MPK", "vcas", "vcas", "vdd", STARVE_W, STARVE_L, kind="pfet_01v8_lvt", nf=2, note="vcas diode, a starving copy")
+nmos("MNK", "vcas", "nbias", "vss", CASCODE_SINK_W, 1, note="about 6 uA")
+
 # fixed share of the trim current
 nmos("MNB", "vbp", "nbias", "vss", BASE_W, 1, note="base about 19 uA")
 
@@ -115,7 +127,7 @@ for unit in range(VCTRL_OUT_UNITS):
 # estimated wire load
 sheet.column, sheet.row = 0, sheet.row + 1
 sheet.text("estimated wire load", -40, 200 * sheet.row - 60, size=0.4)
-wires = [("vbp", "20f"), ("ain_b", "3f"), ("ref", "10f"), ("nbias", "10f"), ("vctrl", "5f"), ("nv", "3f")]
+wires = [("vbp", "20f"), ("vcas", "20f"), ("ain_b", "3f"), ("ref", "10f"), ("nbias", "10f"), ("vctrl", "5f"), ("nv", "3f")]
 wires += [(f"wr{i}", "2f") for i in range(1, ELEMENTS + 1)]
 for net, value in wires:
     sheet.place("capa.sym", {"name": f"Cw_{net}", "value": value, "m": 1}, {"p": net, "m": "vss"})
