@@ -37,6 +37,9 @@ xamp vb rbus out 0 0 rd_en ptr_clk ibias nbias vdd 0 readout_amp
 Cout out 0 2p
 xpd a_in tap ref 0 vdd vb nbias early pd_vctrl vdd 0 phase_detector
 
+* KLU solves the chain several times faster than the default solver
+.option klu
+
 .control
 save v(wr1) v(wr16) v(vdd)
 tran 10p 500n

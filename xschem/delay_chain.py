@@ -8,13 +8,13 @@ from sheet import Sheet, mos
 HERE = Path(__file__).parent
 ELEMENTS = 16
 
-# starving device, at least 6 um2 and gm/I at most 5 per volt
-STARVE_W, STARVE_L = 2, 3
+# starving device, a diode unit is LVT 2/3
+STARVE_W, STARVE_L = 2.8, 2.45
+DIODE_W, DIODE_L = 2, 3
 DIODE_UNITS = 9
 
-# cascode of the starving device and its bias
-CASCODE_W, CASCODE_L = 4, 0.35
-CASCODE_SINK_W = 1.2
+# cascode of the starving device
+CASCODE_W, CASCODE_L = 1, 0.35
 
 # trim and control currents, as mirrors of the 10 uA master diode (nfet 2/1)
 BASE_W = 3.8
@@ -61,16 +61,30 @@ def nand2(name, a, b, y, wn=0.84, wp=0.84, note=""):
 
 
 def element(index, a, y, note=""):
-    # Keep the starving device at the rail, so its gate sees no source swing and the
-    # leading edge of all 16 lines does not kick vbp.
+    first = index == 1
+
+    # starve and cascode
+    # The cascode shares vbp and is wider per length than the starving device, so its lower gate
+    # drive leaves the starving device about 0.2 to 0.3 V of drain voltage at every corner.
     pmos(f"MPS{index}", f"x{index}", "vbp", "vdd", STARVE_W, STARVE_L, kind="pfet_01v8_lvt", nf=2,
-         note="starving 2/3 LVT in two fingers, 6 um2; LVT keeps vbp up at ss_m40" if index == 1 else note)
-    pmos(f"MPC{index}", f"c{index}", "vcas", f"x{index}", CASCODE_W, CASCODE_L, kind="pfet_01v8_lvt", nf=2,
-         note="cascode holds the starving drain" if index == 1 else "")
-    pmos(f"MPI{index}", f"s{index}", a, f"c{index}", 0.42, note="minimum, small charge shared from c" if index == 1 else "")
-    nmos(f"MNI{index}", f"s{index}", a, "vss", 1.5)
-    nmos(f"MN2_{index}", y, f"s{index}", "vss", 2, note="2/0.15, its gate is most of the starved node" if index == 1 else "")
-    pmos(f"MP2_{index}", y, f"s{index}", "vdd", 3)
+         note="starving LVT in two fingers, twice a diode unit" if first else note)
+    pmos(f"MPC{index}", f"c{index}", "vbp", f"x{index}", CASCODE_W, CASCODE_L, kind="pfet_01v8_lvt",
+         note="cascode holds the starving drain" if first else "")
+
+    # steer the current into the starved node until the element fires, then into vss
+    # The starving device carries its current at all times, so it never enters triode and
+    # gives no channel charge to vbp when its element fires.
+    pmos(f"MPF{index}", f"s{index}", f"yb{index}", f"c{index}", 0.5, 0.35, kind="pfet_01v8_lvt",
+         note="feed, off once fired" if first else "")
+    pmos(f"MPDUMP{index}", "vss", y, f"c{index}", 0.42, 0.35, kind="pfet_01v8_lvt",
+         note="dump, on once fired" if first else "")
+    nmos(f"MNI{index}", f"s{index}", a, "vss", 0.6)
+    pmos(f"MPU{index}", f"s{index}", y, "vdd", 0.42, note="takes the starved node to the rail" if first else "")
+
+    # drive the write line
+    nmos(f"MN2_{index}", y, f"s{index}", "vss", 1, note="1/0.15 and 1.5/0.15, most of the starved node" if first else "")
+    pmos(f"MP2_{index}", y, f"s{index}", "vdd", 1.5)
+    inverter(f"yb{index}", y, f"yb{index}", wn=0.42, wp=0.42)
 
 
 # gate a_in and a_ref with wr_en through identical paths
@@ -92,14 +106,8 @@ sheet.place("sky130_fd_pr/res_generic_m1.sym", {"name": "R_tap", "W": 0.5, "L": 
 
 # starving bias line
 for unit in range(DIODE_UNITS):
-    pmos(f"MPD{unit}", "vbp", "vbp", "vdd", STARVE_W, STARVE_L, kind="pfet_01v8_lvt", nf=2,
+    pmos(f"MPD{unit}", "vbp", "vbp", "vdd", DIODE_W, DIODE_L, kind="pfet_01v8_lvt", nf=2,
          note="diode 9x the starving device, for bias settling in 30 ns" if unit == 0 else "")
-
-# cascode bias
-# A copy of the starving device at a little more than the element current puts vcas one
-# starving gate drive below vdd, so the wide cascode leaves the starving device about 0.4 V.
-pmos("MPK", "vcas", "vcas", "vdd", STARVE_W, STARVE_L, kind="pfet_01v8_lvt", nf=2, note="vcas diode, a starving copy")
-nmos("MNK", "vcas", "nbias", "vss", CASCODE_SINK_W, 1, note="about 6 uA")
 
 # fixed share of the trim current
 nmos("MNB", "vbp", "nbias", "vss", BASE_W, 1, note="base about 19 uA")
@@ -127,7 +135,7 @@ for unit in range(VCTRL_OUT_UNITS):
 # estimated wire load
 sheet.column, sheet.row = 0, sheet.row + 1
 sheet.text("estimated wire load", -40, 200 * sheet.row - 60, size=0.4)
-wires = [("vbp", "20f"), ("vcas", "20f"), ("ain_b", "3f"), ("ref", "10f"), ("nbias", "10f"), ("vctrl", "5f"), ("nv", "3f")]
+wires = [("vbp", "20f"), ("ain_b", "3f"), ("ref", "10f"), ("nbias", "10f"), ("vctrl", "5f"), ("nv", "3f")]
 wires += [(f"wr{i}", "2f") for i in range(1, ELEMENTS + 1)]
 for net, value in wires:
     sheet.place("capa.sym", {"name": f"Cw_{net}", "value": value, "m": 1}, {"p": net, "m": "vss"})
