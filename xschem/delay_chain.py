@@ -9,7 +9,7 @@ HERE = Path(__file__).parent
 ELEMENTS = 16
 
 # starving device, a diode unit is LVT 2/3
-STARVE_W, STARVE_L = 2.8, 2.45
+STARVE_W, STARVE_L = 2.8, 2.9
 DIODE_W, DIODE_L = 2, 3
 DIODE_UNITS = 9
 
@@ -67,7 +67,7 @@ def element(index, a, y, note=""):
     # The cascode shares vbp and is wider per length than the starving device, so its lower gate
     # drive leaves the starving device about 0.2 to 0.3 V of drain voltage at every corner.
     pmos(f"MPS{index}", f"x{index}", "vbp", "vdd", STARVE_W, STARVE_L, kind="pfet_01v8_lvt", nf=2,
-         note="starving LVT in two fingers, twice a diode unit" if first else note)
+         note="starving LVT in two fingers, 1.45 diode units" if first else note)
     pmos(f"MPC{index}", f"c{index}", "vbp", f"x{index}", CASCODE_W, CASCODE_L, kind="pfet_01v8_lvt",
          note="cascode holds the starving drain" if first else "")
 
