@@ -72,7 +72,7 @@ def element(index, a, y, note=""):
          note="cascode holds the starving drain" if first else "")
 
     # steer the current into the starved node until the element fires, then into vss
-    # The starving device carries its current at all times, so it never enters triode and
+    # The starving device carries its current at all times, so its drain stays put and it
     # gives no channel charge to vbp when its element fires.
     pmos(f"MPF{index}", f"s{index}", f"yb{index}", f"c{index}", 0.5, 0.35, kind="pfet_01v8_lvt",
          note="feed, off once fired" if first else "")
