@@ -10,7 +10,7 @@ Each chain element is a starved inverter whose starving device carries its curre
 
 The feed PMOS is gated by the inverted write line (yb), so it turns off only after the write line has fallen and cannot conduct back from s once the pull-up has taken s to the rail. The dump PMOS is gated by the write line. The delay is set by the starving current charging s from ground to the output inverter's threshold, so no charge is shared onto s when the input falls.
 
-The element has ten transistors, not the five of the specification's description of the chain ("five-transistor starved inverters"). Five are the starved inverter and output inverter of the old element, and the other five (cascode, feed, dump, pull-up and the two-transistor yb inverter, the old switch PMOS being replaced by the feed) keep the starving device out of triode. A six-transistor element with the cascode alone does not remove the kick (see below), so this departure is needed.
+The element has ten transistors, not the five of the specification's description of the chain ("five-transistor starved inverters"). Four are kept from the old element (starving device, pull-down and output inverter), its switch PMOS became the feed, and five are new (cascode, dump, pull-up and the two-transistor yb inverter). A six-transistor element with the cascode alone does not remove the kick (see below), so this departure is needed.
 
 ## Devices
 
