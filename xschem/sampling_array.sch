@@ -24,8 +24,6 @@ T {under 300 ohm, pole above
 500 MHz in the read loop} -620 20 0 0 0.15 0.15 {}
 T {sixteen cells, in the order of the layout} 0 -200 0 0 0.3 0.3 {}
 T {form each read line from ptr and rd_en} 0 280 0 0 0.3 0.3 {}
-T {estimated wire load
-The top bus takes the 0.1 pF of wiring in the bandwidth budget.} -1040 560 0 0 0.2 0.2 {}
 T {bootstrap M_in while a write line is high
 wr16 is high from the leading edge of A_in to the end of the burst. Outside that
 window CB is charged to vdd and the plain switch alone holds the bus at vin.
@@ -212,43 +210,6 @@ N 4920 400 4960 400 {lab=rd16}
 N 4660 390 4700 390 {lab=ptr16}
 N 4680 480 4680 410 {lab=rd_en}
 N 4680 410 4700 410 {lab=rd_en}
-N -1040 730 1840 730 {lab=vss}
-N -1000 650 -1000 670 {lab=top}
-N -920 650 -920 670 {lab=rbus}
-N -840 650 -840 670 {lab=vin}
-N -760 650 -760 670 {lab=aout}
-N -680 650 -680 670 {lab=bottom1}
-N -600 650 -600 670 {lab=bottom2}
-N -520 650 -520 670 {lab=bottom3}
-N -440 650 -440 670 {lab=bottom4}
-N -360 650 -360 670 {lab=bottom5}
-N -280 650 -280 670 {lab=bottom6}
-N -200 650 -200 670 {lab=bottom7}
-N -120 650 -120 670 {lab=bottom8}
-N -40 650 -40 670 {lab=bottom9}
-N 40 650 40 670 {lab=bottom10}
-N 120 650 120 670 {lab=bottom11}
-N 200 650 200 670 {lab=bottom12}
-N 280 650 280 670 {lab=bottom13}
-N 360 650 360 670 {lab=bottom14}
-N 440 650 440 670 {lab=bottom15}
-N 520 650 520 670 {lab=bottom16}
-N 600 650 600 670 {lab=wr1}
-N 680 650 680 670 {lab=wr2}
-N 760 650 760 670 {lab=wr3}
-N 840 650 840 670 {lab=wr4}
-N 920 650 920 670 {lab=wr5}
-N 1000 650 1000 670 {lab=wr6}
-N 1080 650 1080 670 {lab=wr7}
-N 1160 650 1160 670 {lab=wr8}
-N 1240 650 1240 670 {lab=wr9}
-N 1320 650 1320 670 {lab=wr10}
-N 1400 650 1400 670 {lab=wr11}
-N 1480 650 1480 670 {lab=wr12}
-N 1560 650 1560 670 {lab=wr13}
-N 1640 650 1640 670 {lab=wr14}
-N 1720 650 1720 670 {lab=wr15}
-N 1800 650 1800 670 {lab=wr16}
 N -2140 -440 -1860 -440 {lab=vdd}
 N -2140 -360 -1860 -360 {lab=vss}
 N -2180 -410 -2140 -410 {lab=wr16}
@@ -505,79 +466,6 @@ C {lab_pin.sym} 4000 400 0 1 {name=ld13 sig_type=std_logic lab=rd13}
 C {lab_pin.sym} 4320 400 0 1 {name=ld14 sig_type=std_logic lab=rd14}
 C {lab_pin.sym} 4640 400 0 1 {name=ld15 sig_type=std_logic lab=rd15}
 C {lab_pin.sym} 4960 400 0 1 {name=ld16 sig_type=std_logic lab=rd16}
-C {capa.sym} -1000 700 0 0 {name=Cw_top value=100f m=1}
-C {capa.sym} -920 700 0 0 {name=Cw_rbus value=50f m=1}
-C {capa.sym} -840 700 0 0 {name=Cw_vin value=30f m=1}
-C {capa.sym} -760 700 0 0 {name=Cw_aout value=20f m=1}
-C {capa.sym} -680 700 0 0 {name=Cw_bottom1 value=1f m=1}
-C {capa.sym} -600 700 0 0 {name=Cw_bottom2 value=1f m=1}
-C {capa.sym} -520 700 0 0 {name=Cw_bottom3 value=1f m=1}
-C {capa.sym} -440 700 0 0 {name=Cw_bottom4 value=1f m=1}
-C {capa.sym} -360 700 0 0 {name=Cw_bottom5 value=1f m=1}
-C {capa.sym} -280 700 0 0 {name=Cw_bottom6 value=1f m=1}
-C {capa.sym} -200 700 0 0 {name=Cw_bottom7 value=1f m=1}
-C {capa.sym} -120 700 0 0 {name=Cw_bottom8 value=1f m=1}
-C {capa.sym} -40 700 0 0 {name=Cw_bottom9 value=1f m=1}
-C {capa.sym} 40 700 0 0 {name=Cw_bottom10 value=1f m=1}
-C {capa.sym} 120 700 0 0 {name=Cw_bottom11 value=1f m=1}
-C {capa.sym} 200 700 0 0 {name=Cw_bottom12 value=1f m=1}
-C {capa.sym} 280 700 0 0 {name=Cw_bottom13 value=1f m=1}
-C {capa.sym} 360 700 0 0 {name=Cw_bottom14 value=1f m=1}
-C {capa.sym} 440 700 0 0 {name=Cw_bottom15 value=1f m=1}
-C {capa.sym} 520 700 0 0 {name=Cw_bottom16 value=1f m=1}
-C {capa.sym} 600 700 0 0 {name=Cw_wr1 value=3f m=1}
-C {capa.sym} 680 700 0 0 {name=Cw_wr2 value=3f m=1}
-C {capa.sym} 760 700 0 0 {name=Cw_wr3 value=3f m=1}
-C {capa.sym} 840 700 0 0 {name=Cw_wr4 value=3f m=1}
-C {capa.sym} 920 700 0 0 {name=Cw_wr5 value=3f m=1}
-C {capa.sym} 1000 700 0 0 {name=Cw_wr6 value=3f m=1}
-C {capa.sym} 1080 700 0 0 {name=Cw_wr7 value=3f m=1}
-C {capa.sym} 1160 700 0 0 {name=Cw_wr8 value=3f m=1}
-C {capa.sym} 1240 700 0 0 {name=Cw_wr9 value=3f m=1}
-C {capa.sym} 1320 700 0 0 {name=Cw_wr10 value=3f m=1}
-C {capa.sym} 1400 700 0 0 {name=Cw_wr11 value=3f m=1}
-C {capa.sym} 1480 700 0 0 {name=Cw_wr12 value=3f m=1}
-C {capa.sym} 1560 700 0 0 {name=Cw_wr13 value=3f m=1}
-C {capa.sym} 1640 700 0 0 {name=Cw_wr14 value=3f m=1}
-C {capa.sym} 1720 700 0 0 {name=Cw_wr15 value=3f m=1}
-C {capa.sym} 1800 700 0 0 {name=Cw_wr16 value=3f m=1}
-C {lab_pin.sym} -1000 650 3 0 {name=lw1 sig_type=std_logic lab=top}
-C {lab_pin.sym} -920 650 3 0 {name=lw2 sig_type=std_logic lab=rbus}
-C {lab_pin.sym} -840 650 3 0 {name=lw3 sig_type=std_logic lab=vin}
-C {lab_pin.sym} -760 650 3 0 {name=lw4 sig_type=std_logic lab=aout}
-C {lab_pin.sym} -680 650 3 0 {name=lw5 sig_type=std_logic lab=bottom1}
-C {lab_pin.sym} -600 650 3 0 {name=lw6 sig_type=std_logic lab=bottom2}
-C {lab_pin.sym} -520 650 3 0 {name=lw7 sig_type=std_logic lab=bottom3}
-C {lab_pin.sym} -440 650 3 0 {name=lw8 sig_type=std_logic lab=bottom4}
-C {lab_pin.sym} -360 650 3 0 {name=lw9 sig_type=std_logic lab=bottom5}
-C {lab_pin.sym} -280 650 3 0 {name=lw10 sig_type=std_logic lab=bottom6}
-C {lab_pin.sym} -200 650 3 0 {name=lw11 sig_type=std_logic lab=bottom7}
-C {lab_pin.sym} -120 650 3 0 {name=lw12 sig_type=std_logic lab=bottom8}
-C {lab_pin.sym} -40 650 3 0 {name=lw13 sig_type=std_logic lab=bottom9}
-C {lab_pin.sym} 40 650 3 0 {name=lw14 sig_type=std_logic lab=bottom10}
-C {lab_pin.sym} 120 650 3 0 {name=lw15 sig_type=std_logic lab=bottom11}
-C {lab_pin.sym} 200 650 3 0 {name=lw16 sig_type=std_logic lab=bottom12}
-C {lab_pin.sym} 280 650 3 0 {name=lw17 sig_type=std_logic lab=bottom13}
-C {lab_pin.sym} 360 650 3 0 {name=lw18 sig_type=std_logic lab=bottom14}
-C {lab_pin.sym} 440 650 3 0 {name=lw19 sig_type=std_logic lab=bottom15}
-C {lab_pin.sym} 520 650 3 0 {name=lw20 sig_type=std_logic lab=bottom16}
-C {lab_pin.sym} 600 650 3 0 {name=lw21 sig_type=std_logic lab=wr1}
-C {lab_pin.sym} 680 650 3 0 {name=lw22 sig_type=std_logic lab=wr2}
-C {lab_pin.sym} 760 650 3 0 {name=lw23 sig_type=std_logic lab=wr3}
-C {lab_pin.sym} 840 650 3 0 {name=lw24 sig_type=std_logic lab=wr4}
-C {lab_pin.sym} 920 650 3 0 {name=lw25 sig_type=std_logic lab=wr5}
-C {lab_pin.sym} 1000 650 3 0 {name=lw26 sig_type=std_logic lab=wr6}
-C {lab_pin.sym} 1080 650 3 0 {name=lw27 sig_type=std_logic lab=wr7}
-C {lab_pin.sym} 1160 650 3 0 {name=lw28 sig_type=std_logic lab=wr8}
-C {lab_pin.sym} 1240 650 3 0 {name=lw29 sig_type=std_logic lab=wr9}
-C {lab_pin.sym} 1320 650 3 0 {name=lw30 sig_type=std_logic lab=wr10}
-C {lab_pin.sym} 1400 650 3 0 {name=lw31 sig_type=std_logic lab=wr11}
-C {lab_pin.sym} 1480 650 3 0 {name=lw32 sig_type=std_logic lab=wr12}
-C {lab_pin.sym} 1560 650 3 0 {name=lw33 sig_type=std_logic lab=wr13}
-C {lab_pin.sym} 1640 650 3 0 {name=lw34 sig_type=std_logic lab=wr14}
-C {lab_pin.sym} 1720 650 3 0 {name=lw35 sig_type=std_logic lab=wr15}
-C {lab_pin.sym} 1800 650 3 0 {name=lw36 sig_type=std_logic lab=wr16}
-C {lab_pin.sym} -1040 730 0 0 {name=lw37 sig_type=std_logic lab=vss}
 C {nand2_0p42_0p42.sym} -2100 -400 0 0 {name=x_boost}
 C {inv_0p65_1.sym} -1980 -400 0 0 {name=x_boost_on}
 C {inv_2_4.sym} -1860 -400 0 0 {name=x_boost_off}
