@@ -187,10 +187,11 @@ set vc_y 11.55
 set rbus_y 20.6
 set cap_y 25.4
 set top_y 28.9
-set wr16_y 30.2
 set edge_y 31.0
 set wr_x 0.45
 set x_end [expr {($cells + 2) * $pitch}]
+set return_y 3.0
+set return_x -2.5
 
 # draw one column: sampling cell or shorted dummy
 proc column {xl dummy} {
@@ -281,10 +282,27 @@ for {set i 1} {$i <= $cells} {incr i} {
     net_label bottom$i metal2 [expr {$i * $pitch + 3.2}] 20.0
 }
 
-# write line 16 back to the boost gate
+# buffer write line 16 at the end of the logic row
+# The first inverter takes the free slot of cell 16 and the second sits past the dummy's vss strap.
+set buffer_x [expr {$cells * $pitch + 6.3}]
+lassign [gate inv 0.42 0.84 $buffer_x] buffer_in - buffer_mid
+lassign [gate inv 0.65 1 [expr {$buffer_x + 3.8}]] buffer_link - buffer_out
+via via2 $buffer_mid $link_y
+via via2 $buffer_link $link_y
+hwire metal3 $link_y $buffer_mid $buffer_link 0.3
+
+# drop write line 16 to the buffer on the gate side of its write switch
 set wr16_x [expr {$cells * $pitch + $wr_x}]
-via via2 $wr16_x $wr16_y
-hwire metal3 $wr16_y -2.5 $wr16_x 0.3
+set drop_y 11.0
+vwire metal2 $wr16_x $drop_y [expr {$yW + 4.3}] 0.14
+via via2 $wr16_x $drop_y
+hwire metal3 $drop_y $wr16_x $buffer_in 0.3
+via via2 $buffer_in $drop_y
+vwire metal2 $buffer_in $pin_top $drop_y 0.14
+
+# return the buffered copy along the bottom edge
+stack $buffer_out $return_y 2 4
+hwire metal4 $return_y $return_x $buffer_out 0.3
 
 # write line ports at the top edge
 for {set i 1} {$i <= $cells} {incr i} {
@@ -297,7 +315,6 @@ set lower {in_on 11.2 in_off 11.95 out_on 12.7 out_off 13.45 boost_on 14.2 boost
 set upper {gate 27.6 vdd 28.4 vss 29.2 boot_low 30.0 boot 30.8 aout 31.6 vin 32.5 top 34.1}
 set rail_end -3.5
 set jog_x -1.0
-set wr16_down -2.5
 
 # mode logic, left to right
 set gates {
@@ -312,7 +329,7 @@ set gates {
     x_out_on inv 1 2 out_off {} out_on
     x_out_sense inv 0.65 1 out_on {} out_sense_n
     x_out_seen inv 0.65 1 out_sense_n {} out_seen
-    x_boost nand2 0.42 0.42 wr16 in_on boost_n
+    x_boost nand2 0.42 0.42 wr16_buf in_on boost_n
     x_boost_on inv 0.65 1 boost_n {} boost_on
     x_boost_off inv 2 4 boost_on {} boost_off
 }
@@ -328,7 +345,7 @@ foreach {name kind wn wp a b y} $gates {
     set out($y) $xy
     set x [expr {$x + [gate_width $kind]}]
 }
-lappend pins(wr16) $wr16_down
+lappend pins(wr16_buf) $return_x
 set logic_left [expr {$rail_end - $width}]
 
 # give each logic net the first free track
@@ -347,10 +364,9 @@ foreach item [lsort -real -index 1 $nets] {
 }
 port_label read_mode metal3 [lindex $pins(read_mode) 0] $track_y(read_mode)
 
-# bring write line 16 down to its track
-vwire metal4 $wr16_down $track_y(wr16) $wr16_y 0.4
-via via3 $wr16_down $track_y(wr16)
-via via3 $wr16_down $wr16_y
+# bring the buffered write line up to its track
+vwire metal4 $return_x $return_y $track_y(wr16_buf) 0.3
+via via3 $return_x $track_y(wr16_buf)
 
 # switches and bootstrap devices, left to right
 set devices {

@@ -29,6 +29,9 @@ wr16 is high from the leading edge of A_in to the end of the burst. Outside that
 window CB is charged to vdd and the plain switch alone holds the bus at vin.
 Inside it CB sits between vin and the gate of MBS, so its V_GS stays near vdd.} -2200 -560 0 0 0.2 0.2 {}
 T {boost window} -2150 -345 0 0 0.15 0.15 {}
+T {buffer wr16 beside cell 16
+The boost gate sits at the far end of the row. It gets a buffered copy,
+so wr16 carries one small gate and a short wire like the other write lines.} 4680 -500 0 0 0.2 0.2 {}
 T {3.3 V devices wherever a gate
 or drain rises above vdd} -2200 20 0 0 0.15 0.15 {}
 T {takes B to vin at once,
@@ -212,7 +215,12 @@ N 4680 480 4680 410 {lab=rd_en}
 N 4680 410 4700 410 {lab=rd_en}
 N -2140 -440 -1860 -440 {lab=vdd}
 N -2140 -360 -1860 -360 {lab=vss}
-N -2180 -410 -2140 -410 {lab=wr16}
+N -2180 -410 -2140 -410 {lab=wr16_buf}
+N 4860 -340 5020 -340 {lab=vdd}
+N 4860 -260 5020 -260 {lab=vss}
+N 4820 -300 4860 -300 {lab=wr16}
+N 4940 -300 4980 -300 {lab=wr16_n}
+N 5060 -300 5100 -300 {lab=wr16_buf}
 N -2180 -390 -2140 -390 {lab=in_on}
 N -2060 -400 -2020 -400 {lab=boost_n}
 N -1940 -400 -1900 -400 {lab=boost_on}
@@ -471,7 +479,14 @@ C {inv_0p65_1.sym} -1980 -400 0 0 {name=x_boost_on}
 C {inv_2_4.sym} -1860 -400 0 0 {name=x_boost_off}
 C {lab_pin.sym} -2140 -440 0 0 {name=lb1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -2140 -360 0 0 {name=lb2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -2180 -410 0 0 {name=lb3 sig_type=std_logic lab=wr16}
+C {lab_pin.sym} -2180 -410 0 0 {name=lb3 sig_type=std_logic lab=wr16_buf}
+C {inv_0p42_0p84.sym} 4900 -300 0 0 {name=x_wr16_n}
+C {inv_0p65_1.sym} 5020 -300 0 0 {name=x_wr16_buf}
+C {lab_pin.sym} 4860 -340 0 0 {name=lw1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4860 -260 0 0 {name=lw2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4820 -300 0 0 {name=lw3 sig_type=std_logic lab=wr16}
+C {lab_wire.sym} 4960 -300 0 0 {name=lw4 sig_type=std_logic lab=wr16_n}
+C {lab_pin.sym} 5100 -300 0 1 {name=lw5 sig_type=std_logic lab=wr16_buf}
 C {lab_pin.sym} -2180 -390 0 0 {name=lb4 sig_type=std_logic lab=in_on}
 C {lab_wire.sym} -2040 -400 0 0 {name=lb5 sig_type=std_logic lab=boost_n}
 C {lab_wire.sym} -1920 -400 0 0 {name=lb6 sig_type=std_logic lab=boost_on}
