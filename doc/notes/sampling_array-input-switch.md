@@ -16,21 +16,22 @@ MBS is a native nfet_03v3_nvt of 100/0.5 um in parallel with the plain M_in. Whi
 | MBV | nfet_g5v0d10v5 | 20/0.5 | boot_low, gate, vin, vss | joins boot_low to vin in the boost |
 | MBN, MBP | nfet_01v8_lvt, pfet_01v8_lvt | 4/0.15, 8/0.35 | boot_low, boost_on or boost_off, vin | take boot_low to vin at the start of the boost |
 | MBL | nfet_01v8 | 4/0.15 | boot_low, boost_off, vss, vss | holds boot_low at vss outside the boost |
-| x_boost, x_boost_on, x_boost_off | nand2_0p42_0p42, inv_0p65_1, inv_2_4 | | wr16 and in_on to boost_off | boost window |
+| x_wr16_n, x_wr16_buf | inv_0p42_0p84, inv_0p65_1 | | wr16 to wr16_buf | copy of wr16, placed beside cell 16 |
+| x_boost, x_boost_on, x_boost_off | nand2_0p42_0p42, inv_0p65_1, inv_2_4 | | wr16_buf and in_on to boost_off | boost window |
 
 Every device whose gate or drain rises above vdd is a 3.3 V or 5 V device. The boot and gate nodes reach vin + vdd, about 3.2 V at ff_105 and 1.2 V. The 1.8 V devices (MBL, MBN, MBP and the gates) see at most vdd, because boot_low never rises above vin.
 
 ## Boost window
 
-The boost is on while wr16 and in_on are both high. wr16 rises with the leading edge of A_in, within about 1 ns, and falls when the last cell samples, so the boost covers the whole burst and nothing else. Outside the window the plain M_in alone holds the bus at vin, in idle, in calibration between pairs and in capture after the burst. MBS is off in read mode, because in_on is low and the write lines are held low by wr_en.
+The boost is on while wr16_buf, a buffered copy of wr16, and in_on are both high. wr16 rises with the leading edge of A_in, within about 1 ns, and falls when the last cell samples, so the boost covers the whole burst and nothing else. Outside the window the plain M_in alone holds the bus at vin, in idle, in calibration between pairs and in capture after the burst. MBS is off in read mode, because in_on is low and the write lines are held low by wr_en.
 
 This choice bounds the time that CB must hold its charge to the window, which is A_in's 4 ns plus the 16 ns burst. A boot capacitor charged only in read mode would have to hold through an unbounded idle before enable and through up to 4 us between pairs, at 105 C. In the window the boot node loses charge only through junctions and the off MBG, which is negligible over 21 ns. Outside the window CB is held at vdd by MBC statically, so an unbounded idle costs nothing. Between windows CB must recharge through MBC. In calibration the shortest gap between windows is about 29 ns (20 MHz pairs). In the `bandwidth` bench the gap is 11.5 ns, and the boot node was back at vdd before every window at ss_m40 (1.619 V of 1.62 V).
 
-The boost settles within 2 ns of wr16 rising at ss_m40, well before cell 1 samples about 5 ns after the leading edge of A_in. When the window closes, MBS opens after wr16 has fallen through its threshold, so the kick reaches the bus only after cell 16 has opened.
+The boost settles within 2 ns of wr16 rising at ss_m40, well before cell 1 samples about 5 ns after the leading edge of A_in. When the window closes, MBS opens after wr16 has fallen through its threshold, so the kick reaches the bus only after cell 16 has opened. The two buffer inverters delay the end of the window by 0.25 ns at tt (wr16 to wr16_buf, both at half the supply).
 
 Note that the break-before-make logic still watches in_on, not the boosted gate. The boosted gate is already at vss when read mode starts, because read mode blocks A_in and never begins inside a burst. If read mode ever started during a burst, M_out could close before the gate of MBS has fallen.
 
-Note also that wr16 now drives one more gate input (the 0.42/0.42 um NAND, about 1.5 fF) than the other write lines. This lengthens the last element's output edge slightly, and the chain's lock and skew benches see it.
+Note also that wr16 drives one more gate input (the 0.42/0.84 um inverter x_wr16_n) than the other write lines. The boost gate sits at the far end of the row, so it is fed from the buffered copy and wr16 keeps a short wire. What the extra load still costs the last chain element is given in the note on the sampling array layout (section Write line 16).
 
 ## Measurement
 
