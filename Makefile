@@ -4,7 +4,7 @@ LEAVES := sampling_array readout_amp delay_chain phase_detector
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists schematics schematic-compare rtl test signoff capture clean lock-search small-cap crossed
+.PHONY: all setup netlists schematics schematic-compare rtl test signoff capture clean lock-search small-cap crossed lead-mismatch
 
 all: netlists rtl
 
@@ -78,4 +78,10 @@ CROSSED := ff_105_1v62,ss_m40_1v98,ss_m40_lowrc,ff_105_highrc,tt_1v62,tt_1v98,tt
 crossed: all
 	@mkdir -p build/sweeps
 	signoff sim sweeps/crossed.toml bandwidth amp_loop skew readout lock --corner $(CROSSED) > build/sweeps/$@.txt 2>&1; \
+	status=$$?; cat build/sweeps/$@.txt; exit $$status
+
+# spread of the two lead element paths over ten mismatch samples at tt
+lead-mismatch: all
+	@mkdir -p build/sweeps
+	signoff sim sweeps/lead_mismatch.toml lead_paths --corner tt --samples 10 > build/sweeps/$@.txt 2>&1; \
 	status=$$?; cat build/sweeps/$@.txt; exit $$status
