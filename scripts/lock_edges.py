@@ -168,6 +168,12 @@ def measure(waves, vdd):
         raise WaveError(f"expected one early ref after the drop with a pair after it, found {len(early)}")
     after_early = rates[early[0] + 1]
 
+    # leave the early pair's own burst out of the lock time
+    # Its ref lead element fires in the middle of the burst and pulls the bias line, so that burst is
+    # not a capture that the host may make.
+    kept_ends = [end for k, end in enumerate(ends) if k != early[0]]
+    kept_rates = [rate for k, rate in enumerate(rates) if k != early[0]]
+
     # servo error per pair after the handover
     errors = []
     for (t1, t16), ref in zip(pairs[SERVO_FIRST_PAIR:drop], refs[SERVO_FIRST_PAIR:drop]):
@@ -196,7 +202,7 @@ def measure(waves, vdd):
         "fs_after_gap_ghz": after_gap,
         "fs_after_early_ref_ghz": after_early,
         "search_ref_delay_ns": max(delays) * 1e9,
-        "lock_time_us": lock_time(start, ends, rates, done) * 1e6,
+        "lock_time_us": lock_time(start, kept_ends, kept_rates, done) * 1e6,
         "trim_code": pin_code(waves, half, done),
         "servo_gain": servo_gain(errors),
         "lock_error_ps": float(errors[-1] * 1e12) if errors else None,

@@ -44,7 +44,7 @@ class Signals:
 
 
 def scenario(rate_after_drop=1.015, rate_after_gap=0.99, rate_after_early=1.005, decisions=(True, False, False, True),
-             fixed_early_from=7, early_ref=6 * NS, ref_delay=1.2 * NS):
+             fixed_early_from=7, early_ref=6 * NS, ref_delay=1.2 * NS, rate_on_early=None):
     signals = Signals()
     signals.pulse("enable", 40 * NS, 20e-6)
     signals.add("ref", 1 * NS, VDD)
@@ -55,6 +55,8 @@ def scenario(rate_after_drop=1.015, rate_after_gap=0.99, rate_after_early=1.005,
             period = 1.05 * NS
         elif k == 25:
             period = NS / rate_after_drop
+        elif k == 26 and rate_on_early:
+            period = NS / rate_on_early
         elif k == 27:
             period = NS / rate_after_early
         elif k == 28:
@@ -167,6 +169,14 @@ def test_early_ref_is_the_worst(tmp_path):
     assert figures["fs_after_early_ref_ghz"] == pytest.approx(1.01, rel=1e-4)
 
 
+def test_early_pair_is_left_out_of_the_lock_time(tmp_path):
+    print("bench: a bad rate on the early pair itself does not restart the lock time")
+    write_waves(tmp_path, scenario(rate_on_early=1.03))
+    figures = lock_edges.measure(lock_edges.read_waves(tmp_path / lock_edges.WAVES), VDD)
+    assert figures["lock_time_us"] == pytest.approx(1.084 - 0.040, abs=1e-3)
+    assert figures["fs_ghz"] == pytest.approx(1.015, rel=1e-4)
+
+
 def test_missing_early_ref_fails(tmp_path):
     print("input: no pair with an early ref")
     write_waves(tmp_path, scenario(early_ref=0.0))
@@ -204,7 +214,7 @@ def test_lock_time_restarts_after_a_bad_pair(tmp_path):
     print("bench: a bad pair after the drop restarts the lock time")
     write_waves(tmp_path, scenario(rate_after_drop=1.03))
     figures = lock_edges.measure(lock_edges.read_waves(tmp_path / lock_edges.WAVES), VDD)
-    settled = (60 + 50 * 26 + 5) * NS + 15 * (1 + 0.05 * 0.5 ** 21) * NS
+    settled = (60 + 50 * 27 + 5) * NS + 15 * NS / 1.005
     assert figures["lock_time_us"] == pytest.approx((settled - 40 * NS) * 1e6, abs=1e-3)
 
 
