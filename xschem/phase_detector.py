@@ -155,7 +155,7 @@ for unit in range(PUMP_UNITS):
     nmos(f"MND{unit}", "dn_src", "nbias", "vss", 0.5, 1)
 # Each steering switch is a transmission gate, so up and dn turn on and off at the same points of
 # their gate edges. A PMOS alone on up, with its source near vctrl, conducted for a shorter time than
-# the NMOS on dn, and the servo settled about 150 ps off.
+# the NMOS on dn, which put the servo about 100 ps off at tt.
 gate_switch("up_on", "up_src", "cp", "up", "up_b", 0.42, 0.42)
 gate_switch("up_off", "up_src", "dump", "up_b", "up", 0.42, 0.42)
 gate_switch("dn_on", "dn_src", "cp", "dn", "dn_b", 0.42, 0.42)
