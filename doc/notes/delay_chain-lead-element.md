@@ -30,16 +30,16 @@ All figures are from the schematics (delay_chain and phase_detector), with the l
 | Figure | tt | ss_m40 | ff_105 | sf_m40 | fs_105 |
 |---|---|---|---|---|---|
 | fs_ghz, before | 1.0041 | 0.9962 | 0.9804 | 1.0062 | 0.9935 |
-| fs_ghz, after | 1.0037 | 0.9900 | 1.0046 | 1.0042 | FS105_FS |
+| fs_ghz, after | 1.0037 | 0.9900 | 1.0046 | 1.0042 | 1.0037 |
 | fs_locked_ghz, before | 1.0004 | 0.9975 | 0.9804 | 1.0036 | 0.9935 |
-| fs_locked_ghz, after | 1.0022 | 0.9901 | 1.0022 | 1.0039 | FS105_LOCKED |
+| fs_locked_ghz, after | 1.0022 | 0.9901 | 1.0022 | 1.0039 | 0.9983 |
 | lock_error_ps, before | -29 | +55 | -25 | -59 | +19 |
-| lock_error_ps, after | -10 | +207 | -66 | -46 | FS105_ERR |
+| lock_error_ps, after | -10 | +207 | -66 | -46 | +62 |
 | trim_code, before | 2 | 13 | 4 | 4 | 1 |
-| trim_code, after | 2 | 13 | 5 | 4 | FS105_CODE |
-| search_ref_delay_ns | 1.05 | 1.24 | 0.78 | 1.01 | FS105_REF |
+| trim_code, after | 2 | 13 | 5 | 4 | 2 |
+| search_ref_delay_ns | 1.05 | 1.24 | 0.78 | 1.01 | 1.00 |
 | chain_power_uw, before | 125 | 103 | 259 | 150 | 111 |
-| chain_power_uw, after | 149 | 115 | 329 | 176 | FS105_CP |
+| chain_power_uw, after | 149 | 115 | 329 | 176 | 133 |
 
 search_ref_delay_ns is the longest time from a rising edge of a_ref to the falling edge of ref over the five search pairs. It stays under 1.3 ns at every corner, well inside the 4 ns before the sequencer reads early on the falling edge of a_ref. The extra chain power at calibration comes from the two lead elements, their load gates and the dummy element on ref.
 

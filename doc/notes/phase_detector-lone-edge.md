@@ -50,23 +50,23 @@ With PMOS-only steering for up, as in the old detector, the detector alone gave 
 
 restored_mv is the change of vctrl over the first on-time pair after the early-ref pair, less that of the next one, so it is the restore error that reaches vctrl. The lone pairs move vctrl by the share switch's charge on opening, which a complete pair takes back when it closes.
 
-In the lock bench (commit f3fc415) the changes of vctrl over the pair without a_ref and over the next pair were -1.13 and +0.82 mV at tt, -0.76 and -0.24 mV at ss_m40, -1.58 and +2.36 mV at ff_105, and -1.93 and +1.73 mV at sf_m40. The early-ref pair gave the same figures within 0.2 mV. The restore dip was at most 0.43 mV. FS105_STEPS
+In the lock bench (commit f3fc415) the changes of vctrl over the pair without a_ref and over the next pair were -1.13 and +0.82 mV at tt, -0.76 and -0.24 mV at ss_m40, -1.58 and +2.36 mV at ff_105, and -1.93 and +1.73 mV at sf_m40. The early-ref pair gave the same figures within 0.2 mV. The restore dip was at most 0.43 mV. At fs_105 they were -0.49 and +1.71 mV.
 
 | Figure | tt | ss_m40 | ff_105 | sf_m40 | fs_105 |
 |---|---|---|---|---|---|
 | fs_after_drop_ghz, before | 1.0041 | 1.0010 | 0.9852 | 1.0062 | 0.9978 |
-| fs_after_drop_ghz, after | 1.0027 | 0.9905 | 1.0020 | 1.0037 | FS105_DROP |
+| fs_after_drop_ghz, after | 1.0027 | 0.9905 | 1.0020 | 1.0037 | 0.9995 |
 | fs_after_gap_ghz, before | 0.9996 | 0.9962 | 0.9804 | 0.9986 | 0.9980 |
-| fs_after_gap_ghz, after | 1.0037 | 0.9902 | 1.0046 | 1.0042 | FS105_GAP |
-| fs_after_early_ref_ghz, after | 1.0022 | 0.9900 | 1.0022 | 1.0035 | FS105_EARLY |
+| fs_after_gap_ghz, after | 1.0037 | 0.9902 | 1.0046 | 1.0042 | 1.0037 |
+| fs_after_early_ref_ghz, after | 1.0022 | 0.9900 | 1.0022 | 1.0035 | 0.9993 |
 | servo_gain, before | 0.58 | 0.23 | 0.95 | 0.70 | 0.49 |
-| servo_gain, after | 0.63 | not measurable | 0.98 | 0.72 | FS105_GAIN |
+| servo_gain, after | 0.63 | not measurable | 0.98 | 0.72 | not measurable |
 | lock_time_us, before | 1.045 | 1.045 | 1.045 | 1.045 | 1.045 |
-| lock_time_us, after | 1.045 | 1.045 | 1.045 | 1.045 | FS105_LOCK |
+| lock_time_us, after | 1.045 | 1.045 | 1.045 | 1.045 | 1.045 |
 | pd_power_uw, before | 39 | 28 | 55 | 46 | 34 |
-| pd_power_uw, after | 92 | 62 | 132 | 111 | FS105_PD |
+| pd_power_uw, after | 92 | 62 | 132 | 111 | 80 |
 
-At ss_m40 every servo error after the handover lay within 50 ps of the settled error, so the script found no pair to take the gain from. The pump gain there (44.7 mV/ns against 64.1 at tt) puts it near 0.21 by the ratio to tt.
+At ss_m40 and fs_105 the search left the servo within 50 ps of its settled error, so the script found no pair to take the gain from, and the gain at those two corners is not measured. The error came within 10 ps of its settled value within four pairs of the handover at both (242 to 216 ps at ss_m40, 47 to 66 ps at fs_105), so the loop is not slow there. The pump gain at ss_m40 is 70% of that at tt (`pd_lone`), against 0.23 before at an old pump gain that was not measured by corner.
 
 ## Open item
 
