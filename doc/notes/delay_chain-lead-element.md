@@ -43,11 +43,21 @@ All figures are from the schematics (delay_chain and phase_detector), with the l
 
 search_ref_delay_ns is the longest time from a rising edge of a_ref to the falling edge of ref over the five search pairs. It stays under 1.3 ns at every corner, well inside the 4 ns before the sequencer reads early on the falling edge of a_ref. The extra chain power at calibration comes from the two lead elements, their load gates and the dummy element on ref.
 
-Element 1 now takes as long as element 2. In the `paths` transient (code 8, vctrl at vb, outside the benches) element 1 and element 2 took 767 and 757 ps at tt, 1137 and 1136 ps at ss_m40, 808 and 810 ps at ff_105, 825 and 818 ps at sf_m40, and 739 and 729 ps at fs_105. Before, element 1 took 0.674 ns against 1.020 ns at ff_105.
+Element 1 now takes as long as element 2 within 12 ps at every corner (element1_ps and element2_ps in the table below). Before, element 1 took 0.674 ns against 1.020 ns at ff_105.
 
 ## Residual offset of the input paths
 
-The `lead_paths` bench prints `path_offset_ps`, the delay from a_ref rising to ref falling less the delay from a_in falling to wr0 falling, and `latch_offset_ps`, the same difference taken at the detector's latch inputs with the 16 counted elements removed. The servo adds it to 16 T. In the `paths` transient (the same circuit, code 8) path_offset_ps was +5.4 ps at tt, -21.8 at ss_m40, +0.8 at ff_105, +10.3 at sf_m40 and -7.8 at fs_105. The extra inverter in the plan's A_ref path would have given 14 to 38 ps, all of one sign.
+The `lead_paths` bench prints `path_offset_ps`, the delay from a_ref rising to ref falling less the delay from a_in falling to wr0 falling, and `latch_offset_ps`, the same difference taken at the outputs of the detector's two input inverters with the 16 counted elements taken out. The servo adds latch_offset_ps to 16 T, on top of the detector's own static offset. The bench runs at code 8 with vctrl at vb, and the figures below are from commit f82da74 (schematics).
+
+| Figure | tt | ss_m40 | ff_105 | sf_m40 | fs_105 |
+|---|---|---|---|---|---|
+| path_offset_ps | +5.2 | -13.1 | -5.0 | +4.2 | +0.1 |
+| latch_offset_ps | +0.9 | -26.0 | -6.9 | -3.4 | +0.4 |
+| element1_ps | 767 | 1139 | 807 | 824 | 741 |
+| element2_ps | 757 | 1136 | 811 | 818 | 729 |
+| ref_to_latch_ns | 0.95 | 1.40 | 0.72 | 0.99 | 0.90 |
+
+The extra inverter in the plan's A_ref path would have given 14 to 38 ps, all of one sign. The worst residual, -26 ps at ss_m40, is 0.16% of 16 T.
 
 ## Lead element mismatch
 
