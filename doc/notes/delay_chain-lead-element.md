@@ -43,6 +43,8 @@ All figures are from the schematics (delay_chain and phase_detector), with the l
 
 search_ref_delay_ns is the longest time from a rising edge of a_ref to the falling edge of ref over the five search pairs. It stays under 1.3 ns at every corner, well inside the 4 ns before the sequencer reads early on the falling edge of a_ref. The extra chain power at calibration comes from the two lead elements, their load gates and the dummy element on ref.
 
+The fixed-bias search check (`make lock-search`, bench lock_search, whose reference chain carries the same lead elements) was run at tt on commit f82da74: search_mismatches 0, trim_code 2 against fixed_code 2, trim_lsb_pct 5.32 (5.75 before), and a period of 1146 ps at code 0 and 589 ps at code 15. It was not run at the other corners.
+
 Element 1 now takes as long as element 2 within 12 ps at every corner (element1_ps and element2_ps in the table below). Before, element 1 took 0.674 ns against 1.020 ns at ff_105.
 
 ## Residual offset of the input paths
