@@ -63,4 +63,4 @@ The extra inverter in the plan's A_ref path would have given 14 to 38 ps, all of
 
 ## Lead element mismatch
 
-The two lead elements sit in opposite paths, so their mismatch moves 16 T. An element of the counted size varies by about 3% rms (see the note on delay chain skew), which at 0.85 ns would give 36 ps rms for the difference of two. At four times the device area each lead element's random delay falls by about two, to an estimated 18 ps rms for the pair, or 0.11% of f_s. `make lead-mismatch` runs `lead_paths` over ten mismatch samples at tt and holds the spread of latch_offset_ps to 20 ps rms. That target has not been run yet, so the figure above is an estimate.
+The two lead elements sit in opposite paths, so their mismatch moves 16 T. An element of the counted size varies by about 3% rms (see the note on delay chain skew), which at 0.85 ns would give 36 ps rms for the difference of two. At four times the device area each lead element's random delay falls by about two, to an estimated 18 ps rms for the pair, or 0.11% of f_s. `make lead-mismatch` runs `lead_paths` over ten mismatch samples at tt and holds the spread of latch_offset_ps to 20 ps rms. A run of that target on commit f82da74 was stopped after five of its ten samples, which gave latch_offset_ps of -37.0, +9.7, +24.5, -24.6 and -18.2 ps, a spread of about 25 ps rms about a mean of -9 ps. That is more than the estimate and misses the 20 ps target, because the polarity gates, the wr_en gates and the detector's input inverters and latches are small devices that also sit in opposite paths. About 25 ps rms is 0.16% of f_s. The next step is to widen those gates too and rerun the whole target.
