@@ -43,12 +43,24 @@ All figures are from the schematics (delay_chain and phase_detector), with the l
 
 search_ref_delay_ns is the longest time from a rising edge of a_ref to the falling edge of ref over the five search pairs. It stays under 1.3 ns at every corner, well inside the 4 ns before the sequencer reads early on the falling edge of a_ref. The extra chain power at calibration comes from the two lead elements, their load gates and the dummy element on ref.
 
-Element 1 now takes as long as element 2. In the `paths` transient (code 8, vctrl at vb, outside the benches) element 1 and element 2 took 767 and 757 ps at tt, 1137 and 1136 ps at ss_m40, 808 and 810 ps at ff_105, 825 and 818 ps at sf_m40, and 739 and 729 ps at fs_105. Before, element 1 took 0.674 ns against 1.020 ns at ff_105.
+The fixed-bias search check (`make lock-search`, bench lock_search, whose reference chain carries the same lead elements) was run at tt on commit f82da74: search_mismatches 0, trim_code 2 against fixed_code 2, trim_lsb_pct 5.32 (5.75 before), and a period of 1146 ps at code 0 and 589 ps at code 15. It was not run at the other corners.
+
+Element 1 now takes as long as element 2 within 12 ps at every corner (element1_ps and element2_ps in the table below). Before, element 1 took 0.674 ns against 1.020 ns at ff_105.
 
 ## Residual offset of the input paths
 
-The `lead_paths` bench prints `path_offset_ps`, the delay from a_ref rising to ref falling less the delay from a_in falling to wr0 falling, and `latch_offset_ps`, the same difference taken at the detector's latch inputs with the 16 counted elements removed. The servo adds it to 16 T. In the `paths` transient (the same circuit, code 8) path_offset_ps was +5.4 ps at tt, -21.8 at ss_m40, +0.8 at ff_105, +10.3 at sf_m40 and -7.8 at fs_105. The extra inverter in the plan's A_ref path would have given 14 to 38 ps, all of one sign.
+The `lead_paths` bench prints `path_offset_ps`, the delay from a_ref rising to ref falling less the delay from a_in falling to wr0 falling, and `latch_offset_ps`, the same difference taken at the outputs of the detector's two input inverters with the 16 counted elements taken out. The servo adds latch_offset_ps to 16 T, on top of the detector's own static offset. The bench runs at code 8 with vctrl at vb, and the figures below are from commit f82da74 (schematics).
+
+| Figure | tt | ss_m40 | ff_105 | sf_m40 | fs_105 |
+|---|---|---|---|---|---|
+| path_offset_ps | +5.2 | -13.1 | -5.0 | +4.2 | +0.1 |
+| latch_offset_ps | +0.9 | -26.0 | -6.9 | -3.4 | +0.4 |
+| element1_ps | 767 | 1139 | 807 | 824 | 741 |
+| element2_ps | 757 | 1136 | 811 | 818 | 729 |
+| ref_to_latch_ns | 0.95 | 1.40 | 0.72 | 0.99 | 0.90 |
+
+The extra inverter in the plan's A_ref path would have given 14 to 38 ps, all of one sign. The worst residual, -26 ps at ss_m40, is 0.16% of 16 T.
 
 ## Lead element mismatch
 
-The two lead elements sit in opposite paths, so their mismatch moves 16 T. An element of the counted size varies by about 3% rms (see the note on delay chain skew), which at 0.85 ns would give 36 ps rms for the difference of two. At four times the device area each lead element's random delay falls by about two, to an estimated 18 ps rms for the pair, or 0.11% of f_s. `make lead-mismatch` runs `lead_paths` over ten mismatch samples at tt and holds the spread of latch_offset_ps to 20 ps rms. That target has not been run yet, so the figure above is an estimate.
+The two lead elements sit in opposite paths, so their mismatch moves 16 T. An element of the counted size varies by about 3% rms (see the note on delay chain skew), which at 0.85 ns would give 36 ps rms for the difference of two. At four times the device area each lead element's random delay falls by about two, to an estimated 18 ps rms for the pair, or 0.11% of f_s. `make lead-mismatch` runs `lead_paths` over ten mismatch samples at tt and holds the spread of latch_offset_ps to 20 ps rms. A run of that target on commit f82da74 was stopped after five of its ten samples, which gave latch_offset_ps of -37.0, +9.7, +24.5, -24.6 and -18.2 ps, a spread of about 25 ps rms about a mean of -9 ps. That is more than the estimate and misses the 20 ps target, because the polarity gates, the wr_en gates and the detector's input inverters and latches are small devices that also sit in opposite paths. About 25 ps rms is 0.16% of f_s. The next step is to widen those gates too and rerun the whole target.
