@@ -4,7 +4,7 @@ LEAVES := sampling_array readout_amp delay_chain phase_detector
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists schematics schematic-compare rtl test signoff capture clean lock-search small-cap crossed layout layout-png
+.PHONY: all setup netlists schematics schematic-compare rtl test signoff capture clean lock-search small-cap crossed lead-mismatch layout layout-png
 
 all: netlists rtl layout
 
@@ -93,3 +93,9 @@ build/layout/sampling_array.gds: layout/sampling_array.tcl
 # plot the array layout for the docs
 layout-png: build/layout/sampling_array.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/sampling_array_layout.png
+
+# spread of the two lead element paths over ten mismatch samples at tt
+lead-mismatch: all
+	@mkdir -p build/sweeps
+	signoff sim sweeps/lead_mismatch.toml lead_paths --corner tt --samples 10 > build/sweeps/$@.txt 2>&1; \
+	status=$$?; cat build/sweeps/$@.txt; exit $$status
