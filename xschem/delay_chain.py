@@ -8,13 +8,9 @@ from sheet import Sheet, mos
 HERE = Path(__file__).parent
 ELEMENTS = 16
 
-# starving device, a diode unit is LVT 2/3
-STARVE_W, STARVE_L = 2.8, 2.9
-DIODE_W, DIODE_L = 2, 3
+# starving device, at least 6 um2 and gm/I at most 5 per volt
+STARVE_W, STARVE_L = 2, 3
 DIODE_UNITS = 9
-
-# cascode of the starving device
-CASCODE_W, CASCODE_L = 1, 0.35
 
 # lead elements, every device LEAD_SCALE times an element's width, driving as many write-line loads
 LEAD_SCALE = 4
@@ -79,41 +75,28 @@ def polarity(name, a, invert, y, note=""):
     tgate(f"{name}_sp", f"{name}_positive", y, f"{name}_pol_b", invert, 0.84, 0.84)
 
 
-def element(index, a, y, note="", scale=1):
-    first = index == 1
-    fingers = scale
-
-    # starve and cascode
-    # The cascode shares vbp and is wider per length than the starving device, so its lower gate
-    # drive leaves the starving device about 0.2 to 0.3 V of drain voltage at every corner.
-    pmos(f"MPS{index}", f"x{index}", "vbp", "vdd", STARVE_W * scale, STARVE_L, kind="pfet_01v8_lvt", nf=2 * fingers,
-         note="starving LVT in two fingers, 1.45 diode units" if first else note)
-    pmos(f"MPC{index}", f"c{index}", "vbp", f"x{index}", CASCODE_W * scale, CASCODE_L, kind="pfet_01v8_lvt", nf=fingers,
-         note="cascode holds the starving drain" if first else "")
-
-    # steer the current into the starved node until the element fires, then into vss
-    # The starving device carries its current at all times, so its drain stays put and it
-    # gives no channel charge to vbp when its element fires.
-    pmos(f"MPF{index}", f"s{index}", f"yb{index}", f"c{index}", 0.5 * scale, 0.35, kind="pfet_01v8_lvt", nf=fingers,
-         note="feed, off once fired" if first else "")
-    pmos(f"MPDUMP{index}", "vss", y, f"c{index}", 0.42 * scale, 0.35, kind="pfet_01v8_lvt", nf=fingers,
-         note="dump, on once fired" if first else "")
-    nmos(f"MNI{index}", f"s{index}", a, "vss", 0.6 * scale, nf=fingers)
-    pmos(f"MPU{index}", f"s{index}", y, "vdd", 0.42 * scale, nf=fingers,
-         note="takes the starved node to the rail" if first else "")
-
-    # drive the write line
-    nmos(f"MN2_{index}", y, f"s{index}", "vss", 1 * scale, nf=fingers,
-         note="1/0.15 and 1.5/0.15, most of the starved node" if first else "")
-    pmos(f"MP2_{index}", y, f"s{index}", "vdd", 1.5 * scale, nf=fingers)
-    inverter(f"yb{index}", y, f"yb{index}", wn=0.42 * scale, wp=0.42 * scale)
-
-
 def lead_element(name, a, y, note=""):
-    element(name, a, y, note=note, scale=LEAD_SCALE)
+    scale = LEAD_SCALE
+    pmos(f"MPS_{name}", f"x_{name}", "vbp", "vdd", STARVE_W * scale, STARVE_L, kind="pfet_01v8_lvt", nf=2 * scale,
+         note=note)
+    pmos(f"MPI_{name}", f"s_{name}", a, f"x_{name}", 0.42 * scale, nf=scale)
+    nmos(f"MNI_{name}", f"s_{name}", a, "vss", 1.5 * scale, nf=scale)
+    nmos(f"MN2_{name}", y, f"s_{name}", "vss", 2 * scale, nf=scale)
+    pmos(f"MP2_{name}", y, f"s_{name}", "vdd", 3 * scale, nf=scale)
 
     # write-switch gates with their source at vc, one per scale unit
-    nmos(f"MNW_{name}", "vc", y, "vc", 7 * LEAD_SCALE, nf=LEAD_SCALE)
+    nmos(f"MNW_{name}", "vc", y, "vc", 7 * scale, nf=scale)
+
+
+def element(index, a, y, note=""):
+    # Keep the starving device at the rail, so its gate sees no source swing and the
+    # leading edge of all 16 lines does not kick vbp.
+    pmos(f"MPS{index}", f"x{index}", "vbp", "vdd", STARVE_W, STARVE_L, kind="pfet_01v8_lvt", nf=2,
+         note="starving 2/3 LVT in two fingers, 6 um2; LVT keeps vbp up at ss_m40" if index == 1 else note)
+    pmos(f"MPI{index}", f"s{index}", a, f"x{index}", 0.42, note="minimum, small charge shared from x" if index == 1 else "")
+    nmos(f"MNI{index}", f"s{index}", a, "vss", 1.5)
+    nmos(f"MN2_{index}", y, f"s{index}", "vss", 2, note="2/0.15, its gate is most of the starved node" if index == 1 else "")
+    pmos(f"MP2_{index}", y, f"s{index}", "vdd", 3)
 
 
 # turn the rising edge of a_ref into a falling edge through the same gate as a_in
@@ -148,7 +131,7 @@ sheet.place("sky130_fd_pr/res_generic_m1.sym", {"name": "R_tap", "W": 0.5, "L": 
 
 # starving bias line
 for unit in range(DIODE_UNITS):
-    pmos(f"MPD{unit}", "vbp", "vbp", "vdd", DIODE_W, DIODE_L, kind="pfet_01v8_lvt", nf=2,
+    pmos(f"MPD{unit}", "vbp", "vbp", "vdd", STARVE_W, STARVE_L, kind="pfet_01v8_lvt", nf=2,
          note="diode 9x the starving device, for bias settling in 30 ns" if unit == 0 else "")
 
 # fixed share of the trim current
