@@ -1,5 +1,15 @@
 # Delay chain bias kick
 
+The steered element below is not in the design at present. It removed the bow, but in the whole channel it broke the capture, and the chain went back to the five-transistor element behind the lead elements (see Integration). Its design is kept on record here for the next attempt.
+
+## Integration
+
+With the steered element, the lead elements, the bounded pump and the extracted array together, the `capture` bench at tt read the top of the 50 MHz sine 83 mV low (cell 1 at 1.136 V where the same bench on the five-transistor chain read 1.219 V), the fitted amplitude came out 16% low, and the function rows failed. The cause is the leading edge. The steered element's pull-down fights its pull-up and drives the write line through a 1/0.15 and 1.5/0.15 inverter, so the leading edge of A_in takes about 140 ps per element, and write line 16 rose 2.27 ns after write line 1 (ngspice on the tt skew deck of the merged chain, outside `signoff sim`). The input switch is boosted only while write line 16 is high, so its boost now started about 1.7 ns before cell 1 sampled, and the charge that the boost draws from vin had not settled. A weaker pull-up (0.42/0.5) only brought the ripple to 2.13 ns. The same capture on the five-transistor chain, where write line 16 rises about 1.2 ns after A_in, met the function rows at tt (fit residual 1.24 mV, amplitude -0.7%, commit 9b45457, schematic).
+
+The fix for the next attempt is to start the boost window from the first write line to rise (write line 1, buffered beside cell 1 as write line 16 is beside cell 16) and hold it until write line 16 falls, or to give the steered element a stronger output stage, and then to run the capture bench at every corner before the chain changes again.
+
+## Steered element
+
 Each chain element is a starved inverter whose starving device carries its current at all times. The starving LVT PMOS has its source on vdd and its gate on vbp. A cascode LVT PMOS, whose gate is also on vbp, holds the starving device's drain (x) steady. From the cascode's drain (c) the current is steered in one of two ways:
 
 | Element state | Input a | Write line y | Current goes | Starved node s |

@@ -1,6 +1,6 @@
 # Delay chain element and bias
 
-Each of the 17 elements (16 and a dummy) is a starved inverter and a plain inverter, with a steered starving current. The starving device is an LVT PMOS of 2.8/2.9 um in two fingers, with its source on vdd and its gate on the bias line vbp, and a cascode holds its drain. While the element's input is high or its ramp is running, the current flows through a feed PMOS into the starved node. Once the write line has fallen, it flows through a dump PMOS to vss, and a pull-up holds the starved node at vdd. When the input falls, the starved node rises from ground at the starving current and the write line falls about 1.1 ns later at code 2 and tt. When the input rises, the NMOS pull-down discharges the starved node at once, so only falling edges are delayed. The note on the delay chain bias kick gives the reason for the steering and its figures.
+Each of the 17 elements (16 and a dummy) is a starved inverter and a plain inverter. The starving device is an LVT PMOS of 2/3 um in two fingers, with its source on vdd and its gate on the bias line vbp. The switch PMOS sits between its drain and the starved node, and an NMOS pulls the starved node down. When the input falls, the starved node rises at the starving current and the write line falls about 1 ns later. When the input rises, the NMOS discharges the starved node at once, so the leading edge runs down all 16 lines within about 1.2 ns at tt and 1.9 ns at ss_m40 (from a_in at the chain pin, in transients of the schematic outside `signoff sim`).
 
 The bias line is the gate of nine diode-connected copies of the starving device. The current into them is the sum of three parts, all mirrored from nbias:
 
@@ -10,26 +10,22 @@ The bias line is the gate of nine diode-connected copies of the starving device.
 | trim, bit j | 2^j units of nfet 0.5/2 behind a switch on trimj | about 1.25 uA per LSB |
 | vctrl | native nfet 1/0.5 with 200 kohm of res_high_po, through two mirrors, times 4 | about 13 uA at vctrl = vb |
 
-Each diode unit carries a ninth of the line current, near 3.8 uA at code 2 and tt, and each element about 1.45 times that, at all times. A trim step settles within the 30 ns from a search decision to the next trailing edge of A_in (see the note on the bias kick).
+Each element then carries a ninth of the line current, near 4.5 uA. The nine-fold diode sets the bias line's own time constant near 4 ns, so a trim step settles within the 30 ns from a search decision to the next trailing edge of A_in.
 
 ## Sizes
 
 | Device | Size | Reason |
 |---|---|---|
-| starving PMOS (MPS) | LVT 2.8/2.9 um, two fingers | 8.1 um2, LVT to keep vbp up at ss_m40, length sets code 2 near 1.1 ns at tt |
-| cascode (MPC) | LVT 1/0.35, gate on vbp | its lower gate drive leaves MPS 0.2 to 0.3 V of drain voltage |
-| feed (MPF) | LVT 0.5/0.35, gate on yb | small drain on the starved node |
-| dump (MPDUMP) | LVT 0.42/0.35, gate on the write line | |
-| pull-down (MNI) | 0.6/0.15 | fast leading edge, small drain on the starved node |
-| pull-up (MPU) | 0.42/0.15, gate on the write line | |
-| output inverter (MN2, MP2) | 1/0.15, 1.5/0.15 | drives a 7 um write gate, and its gate is most of the starved node |
-| yb inverter | 0.42/0.15, 0.42/0.15 | |
+| starving PMOS (MPS) | LVT 2/3 um, two fingers | 6 um2 for matching, gm/I at most 5 per volt, LVT to keep vbp above 0.45 V at ss_m40 |
+| switch PMOS (MPI) | 0.42/0.15 | smallest charge shared from its source node onto the starved node |
+| pull-down (MNI) | 1.5/0.15 | fast leading edge |
+| output inverter (MN2, MP2) | 2/0.15, 3/0.15 | drives a 7 um write gate in about 50 ps, and its gate is most of the starved node |
 | diode (MPD) | 9 x LVT 2/3 | bias settling |
 | vctrl converter (MNV, RV) | native 1/0.5, res_high_po_0p35 of 215 um | gain set by the resistor at every corner |
 
 ## Failures met
 
-These failures were met with the five-transistor element that came before the steered one. Every figure in this section is from ngspice runs of the delay_chain schematic outside `signoff sim` (a transient of one pair with 16 gates of 7/0.15 um as load, or an operating point), unless a bench is named.
+Every figure in this section is from ngspice runs of the delay_chain schematic outside `signoff sim` (a transient of one pair with 16 gates of 7/0.15 um as load, or an operating point), unless a bench is named.
 
 **Bias line kick.** In the first netlist the switch PMOS sat at vdd and the starving PMOS at the starved node. While the input was high, the node between them fell by about 0.5 V through the starving device, and at the leading edge all 17 elements did this at once through the starving device's gate-source capacitance. The bias line fell from 0.88 V to 0.56 V at tt and recovered over many nanoseconds. The starving device now has its source on vdd, so its gate sees no source swing.
 
@@ -44,8 +40,6 @@ These failures were met with the five-transistor element that came before the st
 **Bench measures.** The first `chain_settle` run could not evaluate `0.5*vdd` in its measures, because the vdd vector was not saved. Every bench of the chain now saves v(vdd).
 
 ## Trim LSB
-
-The attempts below were made with the five-transistor element. The steered element has not been through the `lock_search` make target yet, so its trim LSB is not measured.
 
 The `lock` bench prints `trim_lsb_pct`, the largest step of T between two adjacent codes as a share of T, over all 16 codes of its fixed-bias reference chain. The specification's budget is 6% of T.
 
