@@ -165,6 +165,14 @@ reviewer who got only the specification, the plan and the changes. That reviewer
 hand and with short ngspice runs of single devices and lumped circuits. Its findings are rows V1 to
 V12.
 
+Fixes F2 to F6 were built (the lead elements and the bounded pump, a steered chain element, the
+bootstrapped input switch with the ramp capture, and the drawn and extracted array with its own
+sign-off), but together they broke the capture bench at every corner: the top of the 50 MHz sine
+read about 16% low. The same capture with the bootstrapped switch alone and the first chain had met
+the function rows at tt. The cause was not found in time, so the design is the first cut again and
+the built fixes stay in the history (the merges of the input switch, the layout, the element and the
+chain) until each is brought back with a passing capture.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 14 26 20
@@ -178,10 +186,10 @@ V12.
      - Each leaf sheet was written by a grid writer that drew no wire and hung a label on every pin,
        so a designer could not see a cell, a bus or the order of the switches.
      - blocks review of the circuit
-     - The leaves are drawn in xschem with symbols for the cell and the gates, and each drawing was
+     - The leaves are drawn in xschem with symbols for the cell and the gates, and each drawing is
        found equal to the sheet it replaced by netgen and a comparison of every device parameter.
-       The readout amplifier and the sampling array are drawn. The delay chain and the phase
-       detector are still generated, which stays open.
+       The readout amplifier and the sampling array are drawn; the delay chain and the phase detector
+       are still generated.
      - ``make schematic-compare`` (by hand); the note on the redrawn schematics
    * - F2
      - Element 1 is driven by a gate's 47 ps edge and the others by 490 ps write-line edges. At ff_105
@@ -189,24 +197,21 @@ V12.
      - blocks fs_locked (0.04% left)
      - A lead element, loaded like a write line, ahead of element 1 and the same element in the A_ref
        path, with the inversion matched between the two paths.
-     - ``lock`` at every corner: f_s 0.9915 to 1.0049 GS/s in the run that the README names
+     - ``lock`` at every corner
    * - F3
      - The starving devices sit in triode until their element fires, so each burst pulls vbp down by
        11 mV and bows the intervals by 30.8 ps rms at tt without mismatch.
      - degrades sampling_skew, spends 0.4% of fs_locked
-     - Keep the starving device's drain from swinging. A cascode alone did not, and a steered element
-       of ten transistors brought the residual to 2.7 to 4.4 ps, but its slow leading edge started the
-       input boost too late and broke the capture, so it left the design again. Open.
-     - ``skew`` without mismatch at every corner (stretch row skew_systematic) and with 10 samples at
-       tt; the note on the delay chain bias kick
+     - Keep the starving device's drain from swinging (a cascode, or a steered current), then size the
+       element's devices from a split of the random skew.
+     - ``skew`` without mismatch at every corner and with 10 samples at tt
    * - F4
      - A lone pump pulse moves vctrl by 4.0 mV (tt) to 6.4 mV (ff_105) with the share switch open, and
        the restore dips vctrl by 9.9 mV during the next burst; after the dropped pair f_s moves 0.5%.
      - degrades fs_locked
      - Bound each pump pulse, steer idle pump current into a node held by a follower of vctrl, and make
-       C_s several times C_p. A lone pair now moves vctrl by 0.5 to 1.9 mV and the restore after it by
-       up to 2.4 mV (ff_105).
-     - ``lock`` (pairs after the dropped and the early A_ref and after the gap); ``pd_lone`` outside CI
+       C_s several times C_p.
+     - ``lock`` (pairs after the dropped A_ref and after the gap)
    * - F5
      - When a write switch opens its cell stops loading the top bus, so the held samples run slower
        than the write lines that the servo and the f_s row measure.
@@ -217,9 +222,8 @@ V12.
      - R_in of M_in changes by 64 ohm over the input range at ss_m40, so cell 1's lag moves by 60 to 70 ps
        with the input level.
      - degrades sndr, and the fixed sampling instant that the design relies on
-     - A bootstrapped input switch, boosted while write line 16 is high. Cell 1's lag changes by 3 to
-       6 ps over the input range at every corner, extracted.
-     - ``bandwidth`` prints the lag of cells 1 and 16 at each level
+     - A bootstrapped input switch.
+     - ``bandwidth`` prints the group delay of cells 1 and 16 at each level
    * - F7
      - amp_loop gave 42.4 dB of DC gain at fs_105, which predicts a read gain of 0.975, while the
        transfer bench gave 0.9949.
@@ -242,8 +246,7 @@ V12.
        120 minutes.
      - blocks landing on a 2-core machine
      - The fixed-bias search check and the smaller-cell demonstration leave the CI benches and become
-       ``make lock-search`` and ``make small-cap``. The repairs added devices and a ramp capture, so
-       the whole run is still over 150 minutes. Open.
+       ``make lock-search`` and ``make small-cap``.
      - the per-bench times that CI prints
    * - V1
      - Widening M_in brings R_in to 27 ohm but leaves cell 1's lag change near 33 ps at ss_m40,
