@@ -165,7 +165,7 @@ reviewer who got only the specification, the plan and the changes. That reviewer
 hand and with short ngspice runs of single devices and lumped circuits. Its findings are rows V1 to
 V12.
 
-Fixes F2 to F6 were built (the lead elements and the bounded pump, a steered chain element, the
+Fixes F2 to F6 were built (lead elements and a bounded pump, a steered chain element, the
 bootstrapped input switch with the ramp capture, and the drawn and extracted array with its own
 sign-off), but together they broke the capture bench at every corner: the top of the 50 MHz sine
 read about 16% low. The same capture with the bootstrapped switch alone and the first chain had met
