@@ -4,9 +4,9 @@ LEAVES := sampling_array readout_amp delay_chain phase_detector
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists schematics schematic-compare rtl test signoff capture clean lock-search small-cap crossed
+.PHONY: all setup netlists schematics schematic-compare rtl test signoff capture clean lock-search small-cap crossed lead-mismatch layout layout-png
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -78,4 +78,24 @@ CROSSED := ff_105_1v62,ss_m40_1v98,ss_m40_lowrc,ff_105_highrc,ss_105_1v62,tt_1v6
 crossed: all
 	@mkdir -p build/sweeps
 	signoff sim sweeps/crossed.toml bandwidth amp_loop skew readout lock --corner $(CROSSED) > build/sweeps/$@.txt 2>&1; \
+	status=$$?; cat build/sweeps/$@.txt; exit $$status
+
+# draw the sampling array in Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/sampling_array.gds
+
+build/layout/sampling_array.gds: layout/sampling_array.tcl
+	@mkdir -p build/layout
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@grep "sampling_array: wrote" build/layout/magic.log
+	@test -s $@
+
+# plot the array layout for the docs
+layout-png: build/layout/sampling_array.gds
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/sampling_array_layout.png
+
+# spread of the two lead element paths over ten mismatch samples at tt
+lead-mismatch: all
+	@mkdir -p build/sweeps
+	signoff sim sweeps/lead_mismatch.toml lead_paths --corner tt --samples 10 > build/sweeps/$@.txt 2>&1; \
 	status=$$?; cat build/sweeps/$@.txt; exit $$status

@@ -1,34 +1,40 @@
-* input bandwidth of the sampling array
+* input bandwidth and lag of the sampling array
 
 * set the supply and vc
 Vdd vdd 0 {vdd}
 Vvc vc 0 0.6
 
-* drive from a 50 ohm source
-Vsrc src 0 dc 0.6 ac 1
-Rsrc src vin 50
+* hold each level for one write pulse, then step it by 20 mV
+* The input switch is bootstrapped only while a write line is high, so the array is
+* measured in the time domain, from the step response inside each write pulse, and not
+* by an AC analysis around an operating point that has no boosted gate.
+.param step=20m
+Vsrc src 0 pwl(0 0.6 15n 0.6 15.05n {0.6+step} 23.9n {0.6+step} 24n 0.9 39n 0.9 39.05n {0.9+step}
++ 47.9n {0.9+step} 48n 1.2 63n 1.2 63.05n {1.2+step})
+Rsrc src vin_pad 50
+Vin_probe vin_pad vin 0
 
-* close every write switch with a kit inverter
-Vlow low 0 0
-.subckt write_driver wr vdd vss
-Xinverter vss vss vss vdd vdd wr sky130_fd_sc_hd__inv_2
+* pulse every write line through a kit inverter
+Vwr wr_src 0 pwl(0 1.8 10n 1.8 10.1n 0 22.5n 0 22.6n 1.8 34n 1.8 34.1n 0 46.5n 0 46.6n 1.8 58n 1.8 58.1n 0)
+.subckt write_driver in wr vdd vss
+Xinverter in vss vss vdd vdd wr sky130_fd_sc_hd__inv_2
 .ends write_driver
-Xwr1 wr1 vdd 0 write_driver
-Xwr2 wr2 vdd 0 write_driver
-Xwr3 wr3 vdd 0 write_driver
-Xwr4 wr4 vdd 0 write_driver
-Xwr5 wr5 vdd 0 write_driver
-Xwr6 wr6 vdd 0 write_driver
-Xwr7 wr7 vdd 0 write_driver
-Xwr8 wr8 vdd 0 write_driver
-Xwr9 wr9 vdd 0 write_driver
-Xwr10 wr10 vdd 0 write_driver
-Xwr11 wr11 vdd 0 write_driver
-Xwr12 wr12 vdd 0 write_driver
-Xwr13 wr13 vdd 0 write_driver
-Xwr14 wr14 vdd 0 write_driver
-Xwr15 wr15 vdd 0 write_driver
-Xwr16 wr16 vdd 0 write_driver
+Xwr1 wr_src wr1 vdd 0 write_driver
+Xwr2 wr_src wr2 vdd 0 write_driver
+Xwr3 wr_src wr3 vdd 0 write_driver
+Xwr4 wr_src wr4 vdd 0 write_driver
+Xwr5 wr_src wr5 vdd 0 write_driver
+Xwr6 wr_src wr6 vdd 0 write_driver
+Xwr7 wr_src wr7 vdd 0 write_driver
+Xwr8 wr_src wr8 vdd 0 write_driver
+Xwr9 wr_src wr9 vdd 0 write_driver
+Xwr10 wr_src wr10 vdd 0 write_driver
+Xwr11 wr_src wr11 vdd 0 write_driver
+Xwr12 wr_src wr12 vdd 0 write_driver
+Xwr13 wr_src wr13 vdd 0 write_driver
+Xwr14 wr_src wr14 vdd 0 write_driver
+Xwr15 wr_src wr15 vdd 0 write_driver
+Xwr16 wr_src wr16 vdd 0 write_driver
 
 * hold aout and rbus at vb
 * In write mode both sit behind open switches (M_out and the read switches), and the readout
@@ -37,52 +43,37 @@ Vaout aout 0 0.6
 Vrbus rbus 0 0.6
 
 * keep the array in write mode with no read line
+Vlow low 0 0
 Xdut vin vc aout rbus wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16
 + low low low low low low low low low low low low low low low low low low vdd 0 sampling_array
 
+* A 5 ps step and a vntol of 0.1 uV hold the integration error of the 20 mV step under 0.1%.
+.option reltol=1e-4 vntol=1e-7
+
 .control
-save v(xdut.top) v(xdut.bottom1) v(xdut.bottom2) v(xdut.bottom3) v(xdut.bottom4) v(xdut.bottom5)
-+ v(xdut.bottom6) v(xdut.bottom7) v(xdut.bottom8) v(xdut.bottom9) v(xdut.bottom10) v(xdut.bottom11)
-+ v(xdut.bottom12) v(xdut.bottom13) v(xdut.bottom14) v(xdut.bottom15) v(xdut.bottom16)
-let worst = 1e20
-let worst_cell = 0
-let worst_level = 0
-let missing = 0
+save v(src) v(vin) v(xdut.top) v(xdut.bottom1) v(xdut.bottom16) i(Vin_probe)
++ v(xdut.bottom2) v(xdut.bottom3) v(xdut.bottom4) v(xdut.bottom5) v(xdut.bottom6) v(xdut.bottom7)
++ v(xdut.bottom8) v(xdut.bottom9) v(xdut.bottom10) v(xdut.bottom11) v(xdut.bottom12)
++ v(xdut.bottom13) v(xdut.bottom14) v(xdut.bottom15)
+tran 1p 70n 0 5p
 
-* sweep each input level
-compose levels values 0.6 0.9 1.2
-let index = 0
-foreach tag 0p6 0p9 1p2
-  let level = levels[index]
-  let index = index + 1
-  alter Vsrc dc = $&level
-  ac dec 200 10meg 20g
+* record the schedule for the measurement
+echo step_v = 0.02
+echo level1_v = 0.6
+echo level2_v = 0.9
+echo level3_v = 1.2
+echo step1_s = 15e-9
+echo step2_s = 39e-9
+echo step3_s = 63e-9
+echo window_s = 7e-9
 
-* measure each cell across its capacitor
-  foreach cell 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    let across = db(v(xdut.top) - v(xdut.bottom{$cell}))
-    let cell_f3db_hz = -1
-    meas ac cell_f3db_hz when across=-3 fall=1
-    if cell_f3db_hz > 0
-      let f3_mhz = cell_f3db_hz / 1e6
-      echo bw_mhz_cell{$cell}_at_{$tag} = $&f3_mhz
-      if f3_mhz < worst
-        let worst = f3_mhz
-        let worst_cell = $cell
-        let worst_level = level
-      end
-    else
-      echo "bandwidth: cell $cell at level $tag never fell 3 dB"
-      let missing = missing + 1
-    end
-  end
-end
-
-* report the worst cell and level
-if missing = 0
-  echo "bw_mhz = $&worst"
-  echo "bw_worst_cell = $&worst_cell"
-  echo "bw_worst_level_v = $&worst_level"
-end
+* write each step and its settling
+set wr_singlescale
+set wr_vecnames
+linearize
+wrdata steps.txt v(src) v(vin) v(xdut.top) i(Vin_probe) v(xdut.bottom1) v(xdut.bottom2)
++ v(xdut.bottom3) v(xdut.bottom4) v(xdut.bottom5) v(xdut.bottom6) v(xdut.bottom7) v(xdut.bottom8)
++ v(xdut.bottom9) v(xdut.bottom10) v(xdut.bottom11) v(xdut.bottom12) v(xdut.bottom13)
++ v(xdut.bottom14) v(xdut.bottom15) v(xdut.bottom16)
 .endc
 .end

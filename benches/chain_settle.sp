@@ -31,11 +31,14 @@ xbuf_t2 low_src 0 0 vhost vhost trim2 sky130_fd_sc_hd__buf_2
 xbuf_t3 high_src 0 0 vhost vhost trim3 sky130_fd_sc_hd__buf_2
 
 * chain with its real loads
-xchain a_in a_ref wr_en vctrl trim0 trim1 trim2 trim3 nbias wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 tap ref vddc 0 delay_chain
+xchain a_in a_ref wr_en vctrl trim0 trim1 trim2 trim3 nbias vc wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 tap ref vddc 0 delay_chain
 xarray vin vc out rbus wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rd_en 0 vdd 0 sampling_array
 xamp vb rbus out 0 0 rd_en ptr_clk ibias nbias vdd 0 readout_amp
 Cout out 0 2p
 xpd a_in tap ref 0 vdd vb nbias early pd_vctrl vdd 0 phase_detector
+
+* KLU solves the chain several times faster than the default solver
+.option klu
 
 .control
 save v(wr1) v(wr16) v(vdd)

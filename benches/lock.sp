@@ -1,4 +1,4 @@
-* delay chain lock from enable, dropped reference and idle gap
+* delay chain lock from enable, dropped and early reference, idle gap
 
 .include $ROOT/benches/lock_servo.spice
 
@@ -6,7 +6,7 @@
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(enable) v(a_ref) v(wr1) v(wr16) v(tap) v(ref) v(early) v(lock_done) v(trim0) v(trim1) v(trim2) v(trim3) v(vctrl) i(vchain) i(vpd)
-tran 1n 5350n
+tran 1n 5450n
 meas tran chain_cal avg i(vchain) from=1210n to=1260n
 meas tran pd_cal avg i(vpd) from=1210n to=1260n
 meas tran chain_idle avg i(vchain) from=2u to=5u

@@ -20,7 +20,7 @@ xbuf_ft0 ft0_src 0 0 vhost vhost ftrim0 sky130_fd_sc_hd__buf_2
 xbuf_ft1 ft1_src 0 0 vhost vhost ftrim1 sky130_fd_sc_hd__buf_2
 xbuf_ft2 ft2_src 0 0 vhost vhost ftrim2 sky130_fd_sc_hd__buf_2
 xbuf_ft3 ft3_src 0 0 vhost vhost ftrim3 sky130_fd_sc_hd__buf_2
-xfchain fa_in fa_ref fwr_en vb ftrim0 ftrim1 ftrim2 ftrim3 nbias fwr1 fwr2 fwr3 fwr4 fwr5 fwr6 fwr7 fwr8 fwr9 fwr10 fwr11 fwr12 fwr13 fwr14 fwr15 fwr16 ftap fref vdd 0 delay_chain
+xfchain fa_in fa_ref fwr_en vb ftrim0 ftrim1 ftrim2 ftrim3 nbias vc fwr1 fwr2 fwr3 fwr4 fwr5 fwr6 fwr7 fwr8 fwr9 fwr10 fwr11 fwr12 fwr13 fwr14 fwr15 fwr16 ftap fref vdd 0 delay_chain
 .subckt write_load wr vc vss
 XMW vc wr vc vss sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.04143 nrs=0.04143 sa=0 sb=0 sd=0
 Cw wr vss 3f

@@ -29,7 +29,7 @@ xbuf_rd rd_src 0 0 vhost vhost rd_clk sky130_fd_sc_hd__buf_2
 * array, amplifier and chain
 x_array vin vc out rbus wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 ptr1 ptr2 ptr3 ptr4 ptr5 ptr6 ptr7 ptr8 ptr9 ptr10 ptr11 ptr12 ptr13 ptr14 ptr15 ptr16 rd_en read_mode vdd 0 sampling_array
 x_amp vb rbus out rd_clk read_mode rd_en ptr_clk ibias nbias vdd 0 readout_amp
-x_chain a_in 0 wr_en vctrl trim0 trim1 trim2 trim3 nbias wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 tap ref vdd 0 delay_chain
+x_chain a_in 0 wr_en vctrl trim0 trim1 trim2 trim3 nbias vc wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 tap ref vdd 0 delay_chain
 Cout out 0 2p
 
 * solve with KLU, several times faster on the whole channel

@@ -11,7 +11,7 @@ x_array vin vc out rbus wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 
 x_amp vb rbus out rd_clk read_mode rd_en ptr_clk ibias nbias vdd vss readout_amp
 
 * time the write switches
-x_chain a_in a_ref wr_en vctrl trim0 trim1 trim2 trim3 nbias wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 tap ref vdd vss delay_chain
+x_chain a_in a_ref wr_en vctrl trim0 trim1 trim2 trim3 nbias vc wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 tap ref vdd vss delay_chain
 
 * lock the chain to a_ref
 x_pd a_in tap ref cp_en hold vb nbias early vctrl vdd vss phase_detector

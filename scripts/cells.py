@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
 from capture import CELLS, sample_out  # noqa: E402
-from waves import MeasureError, read_log_values, read_wrdata  # noqa: E402
+from waves import MeasureError, crossings, read_log_values, read_wrdata  # noqa: E402
 
 READS = 17
 FULL_SCALE = 0.6  # input range 0.6 to 1.2 V
@@ -42,6 +42,55 @@ def transfer(levels, values):
         gains.append(slope)
         deviations.append(np.max(np.abs(cell - (slope * levels + intercept))) / FULL_SCALE)
     return np.array(gains), np.array(deviations)
+
+
+def lines(levels, values):
+    """Gain and intercept of each cell's straight line over the DC levels."""
+    levels, values = np.asarray(levels, float), np.asarray(values, float)
+    if values.ndim != 2 or values.shape != (len(levels), CELLS) or len(levels) < 2:
+        raise MeasureError("need at least two levels of 16 values")
+    fits = np.array([np.polyfit(levels, cell, 1) for cell in values.T])
+    return fits[:, 0], fits[:, 1]
+
+
+def ramp_instants(values, gains, intercepts, ramp):
+    """Instant at which the ramp at the source had each cell's input, with the cell's own line removed."""
+    start, end, low, high = ramp
+    values = np.asarray(values, float)
+    if values.shape != (CELLS,) or not np.all(np.isfinite(values)) or end <= start or high <= low:
+        raise MeasureError(f"need {CELLS} finite ramp values and a rising ramp")
+    inputs = (values - intercepts) / gains
+    margin = 0.02 * (high - low)
+    outside = np.nonzero((inputs < low + margin) | (inputs > high - margin))[0]
+    if len(outside):
+        raise MeasureError(f"cell {outside[0] + 1} read {inputs[outside[0]]:.4f} V, outside the ramp")
+    return start + (inputs - low) * (end - start) / (high - low)
+
+
+def line_falls(time, lines, vdd, after):
+    """First fall of each write line through half the supply after a given time."""
+    falls = []
+    for index, line in enumerate(lines, 1):
+        found = crossings(time, line, vdd / 2, rising=False)
+        found = found[found > after]
+        if not len(found):
+            raise MeasureError(f"wr{index} never falls after {after * 1e9:.1f} ns")
+        falls.append(found[0])
+    return np.array(falls)
+
+
+def held_rate(instants, falls):
+    """Rates 15/(t16 - t1) of the held samples and of the write lines, and each instant's error about a line."""
+    instants, falls = np.asarray(instants, float), np.asarray(falls, float)
+    if instants.shape != (CELLS,) or falls.shape != (CELLS,):
+        raise MeasureError(f"need {CELLS} instants and {CELLS} write-line falls")
+    if np.any(np.diff(instants) <= 0) or np.any(np.diff(falls) <= 0):
+        raise MeasureError("instants or write-line falls out of order")
+    held = (CELLS - 1) / (instants[-1] - instants[0])
+    write = (CELLS - 1) / (falls[-1] - falls[0])
+    index = np.arange(1, CELLS + 1)
+    slope, intercept = np.polyfit(index, instants, 1)
+    return held, write, instants - (slope * index + intercept)
 
 
 def spread_pct(gains):
@@ -106,6 +155,27 @@ def main(mode):
     print(f"nonlinearity_cells2to16_pct = {deviations[1:].max() * 100:.4f}")
     print(f"gain_spread_pct = {spread_pct(gains):.4f}")
     print(f"nonlinearity_pct = {deviations.max() * 100:.4f}")
+
+    # time the ramp's held samples against the write lines of the same burst
+    print("transfer: timing the ramp capture", file=sys.stderr)
+    for name in ("ramp_start_s", "ramp_end_s", "ramp_low_v", "ramp_high_v"):
+        if name not in logged or not math.isfinite(logged[name]):
+            raise MeasureError(f"run.log has no value {name}")
+    ramp = (logged["ramp_start_s"], logged["ramp_end_s"], logged["ramp_low_v"], logged["ramp_high_v"])
+    ramp_values = sample_out(time, waves["out"], waves["rd_clk"], vdd, first=READS * 5)
+    slopes, intercepts = lines(levels, values)
+    instants = ramp_instants(ramp_values, slopes, intercepts, ramp)
+    wires = read_wrdata(folder / "lines.txt")
+    falls = line_falls(wires["time"], [wires[f"wr{i}"] for i in range(1, CELLS + 1)], vdd, ramp[0] - 5e-9)
+    held, write, errors = held_rate(instants, falls)
+    for index, (instant, fall, error) in enumerate(zip(instants, falls, errors), 1):
+        print(f"instant_ns_cell{index} = {(instant - falls[0]) * 1e9:.4f}")
+        print(f"wr_fall_ns_cell{index} = {(fall - falls[0]) * 1e9:.4f}")
+        print(f"instant_error_ps_cell{index} = {error * 1e12:.2f}")
+    print(f"held_rate_gsps = {held / 1e9:.5f}")
+    print(f"write_rate_gsps = {write / 1e9:.5f}")
+    print(f"held_rate_ratio = {held / write:.5f}")
+    print(f"instant_error_rms_ps = {np.sqrt(np.mean(errors ** 2)) * 1e12:.2f}")
 
 
 if __name__ == "__main__":

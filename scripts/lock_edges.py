@@ -15,6 +15,7 @@ SERVO_FIRST_PAIR = 5
 TOLERANCE = 0.02
 MIN_GAIN_ERROR = 50e-12
 GAP = 1e-6
+EARLY_REF = 2e-9
 
 
 class WaveError(Exception):
@@ -139,15 +140,17 @@ def measure(waves, vdd):
     start, done = enable_and_done(waves, half)
 
     # every servo pair's rate
+    # ref is the A_ref lead element's output, so its falling edge is the reference edge.
     pairs = pairs_of(crossings(time, waves["wr1"], half, False), crossings(time, waves["wr16"], half, False))
     pairs = [pair for pair in pairs if pair[0] > start]
-    ref_rises = crossings(time, waves["ref"], half, True)
+    ref_falls = crossings(time, waves["ref"], half, False)
     tap_falls = crossings(time, waves["tap"], half, False)
     if len(pairs) < 8:
         raise WaveError(f"only {len(pairs)} pairs after enable")
     rates = [rate_ghz(t1, t16) for t1, t16 in pairs]
     ends = [t16 for _, t16 in pairs]
-    has_ref = [bool(np.any((ref_rises > t1) & (ref_rises < t1 + 30e-9))) for t1, _ in pairs]
+    refs = [ref_falls[(ref_falls > t1) & (ref_falls < t1 + 30e-9)] for t1, _ in pairs]
+    has_ref = [bool(len(ref)) for ref in refs]
 
     # locked, after the dropped a_ref, after the gap
     dropped = [k for k, present in enumerate(has_ref) if not present and pairs[k][0] > done]
@@ -159,20 +162,47 @@ def measure(waves, vdd):
         raise WaveError(f"expected one idle gap, found {len(gaps)}")
     locked, after_drop, after_gap = rates[drop - 1], rates[drop + 1], rates[gaps[0]]
 
+    # pair whose ref came so early that its pulse ran alone into the bound
+    early = [k for k, (t1, t16) in enumerate(pairs) if k > drop and has_ref[k] and t16 - refs[k][0] > EARLY_REF]
+    if len(early) != 1 or early[0] + 1 >= len(pairs) or early[0] + 1 in gaps:
+        raise WaveError(f"expected one early ref after the drop with a pair after it, found {len(early)}")
+    after_early = rates[early[0] + 1]
+
+    # leave the early pair's own burst out of the lock time
+    # Its ref lead element fires in the middle of the burst and pulls the bias line, so that burst is
+    # not a capture that the host may make.
+    kept_ends = [end for k, end in enumerate(ends) if k != early[0]]
+    kept_rates = [rate for k, rate in enumerate(rates) if k != early[0]]
+
     # servo error per pair after the handover
     errors = []
-    for t1, t16 in pairs[SERVO_FIRST_PAIR:drop]:
-        ref = ref_rises[(ref_rises > t1) & (ref_rises < t1 + 30e-9)]
+    for (t1, t16), ref in zip(pairs[SERVO_FIRST_PAIR:drop], refs[SERVO_FIRST_PAIR:drop]):
         tap = tap_falls[(tap_falls > t1 - 1e-9) & (tap_falls < t1 + 30e-9)]
         if len(ref) and len(tap):
             errors.append(tap[0] - ref[0])
 
+    # ref must reach the detector well before the sequencer reads early on the fall of a_ref
+    aref_rises = crossings(time, waves["a_ref"], half, True)
+    aref_rises = aref_rises[aref_rises > start][:SERVO_FIRST_PAIR]
+    aref_falls = crossings(time, waves["a_ref"], half, False)
+    if len(aref_rises) < SERVO_FIRST_PAIR:
+        raise WaveError("search pairs missing")
+    delays = []
+    for rise in aref_rises:
+        ref = ref_falls[(ref_falls > rise) & (ref_falls < rise + 10e-9)]
+        fall = aref_falls[aref_falls > rise]
+        if not len(ref) or not len(fall) or ref[0] > fall[0]:
+            raise WaveError(f"ref did not fall while a_ref was high, a_ref rising at {rise * 1e9:.1f} ns")
+        delays.append(ref[0] - rise)
+
     return {
-        "fs_ghz": worst([locked, after_drop, after_gap]),
+        "fs_ghz": worst([locked, after_drop, after_gap, after_early]),
         "fs_locked_ghz": locked,
         "fs_after_drop_ghz": after_drop,
         "fs_after_gap_ghz": after_gap,
-        "lock_time_us": lock_time(start, ends, rates, done) * 1e6,
+        "fs_after_early_ref_ghz": after_early,
+        "search_ref_delay_ns": max(delays) * 1e9,
+        "lock_time_us": lock_time(start, kept_ends, kept_rates, done) * 1e6,
         "trim_code": pin_code(waves, half, done),
         "servo_gain": servo_gain(errors),
         "lock_error_ps": float(errors[-1] * 1e12) if errors else None,
@@ -197,9 +227,9 @@ def measure_search(waves, vdd):
     tested = [pin_code(waves, half, instant - 10e-9) for instant in ref_falls[1:SERVO_FIRST_PAIR]]
     found = pin_code(waves, half, done)
 
-    # fixed-bias reference, second pair of every code, early when tap falls before ref rises
+    # fixed-bias reference, second pair of every code, early when tap falls before ref falls
     fixed_pairs = pairs_of(crossings(time, waves["fwr1"], half, False), crossings(time, waves["fwr16"], half, False))
-    fixed_refs = crossings(time, waves["fref"], half, True)
+    fixed_refs = crossings(time, waves["fref"], half, False)
     if len(fixed_pairs) < 32:
         raise WaveError(f"only {len(fixed_pairs)} fixed-bias reference pairs")
     early_fixed, periods = [], []

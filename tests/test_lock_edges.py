@@ -43,28 +43,39 @@ class Signals:
         return waves
 
 
-def scenario(rate_after_drop=1.015, rate_after_gap=0.99, decisions=(True, False, False, True), fixed_early_from=7):
+def scenario(rate_after_drop=1.015, rate_after_gap=0.99, rate_after_early=1.005, decisions=(True, False, False, True),
+             fixed_early_from=7, early_ref=6 * NS, ref_delay=1.2 * NS, rate_on_early=None):
     signals = Signals()
     signals.pulse("enable", 40 * NS, 20e-6)
-    starts = [60 * NS + 50 * NS * k for k in range(26)] + [11310 * NS]
+    signals.add("ref", 1 * NS, VDD)
+    signals.add("fref", 1 * NS, VDD)
+    starts = [60 * NS + 50 * NS * k for k in range(28)] + [11310 * NS]
     for k, start in enumerate(starts):
         if k < 5:
             period = 1.05 * NS
         elif k == 25:
             period = NS / rate_after_drop
-        elif k == 26:
+        elif k == 26 and rate_on_early:
+            period = NS / rate_on_early
+        elif k == 27:
+            period = NS / rate_after_early
+        elif k == 28:
             period = NS / rate_after_gap
         else:
             period = (1 + 0.05 * 0.5 ** (k - 5)) * NS
         error = 40e-12 + 400e-12 * 0.6 ** (k - 5) if 5 <= k < 24 else 0.0
+        if k == 26:
+            error = early_ref
         t1 = start + 5 * NS
         t16 = t1 + 15 * period
         signals.pulse("wr1", start + 0.5 * NS, t1)
         signals.pulse("wr16", start + 1.5 * NS, t16)
         signals.pulse("tap", start + 1.5 * NS, t16)
         if k != 24:
-            signals.pulse("a_ref", start + 20 * NS, start + 24 * NS)
-            signals.pulse("ref", t16 - error, t16 - error + 4 * NS)
+            # ref falls one lead element after a_ref rises
+            signals.pulse("a_ref", t16 - error - ref_delay, t16 - error - ref_delay + 4 * NS)
+            signals.add("ref", t16 - error, 0.0)
+            signals.add("ref", t16 - error + 4 * NS, VDD)
         if 1 <= k <= 4 and decisions[k - 1]:
             signals.pulse("early", start + 20.5 * NS, start + 30 * NS)
         if k == 20:
@@ -83,7 +94,8 @@ def scenario(rate_after_drop=1.015, rate_after_gap=0.99, decisions=(True, False,
         signals.pulse("fwr1", start + 0.5 * NS, t1)
         signals.pulse("fwr16", start + 1.5 * NS, t1 + 15 * (1.3 - 0.04 * code) * NS)
         ref = t1 + 15 * (1.3 - 0.04 * (fixed_early_from - 0.5)) * NS
-        signals.pulse("fref", ref, ref + 4 * NS)
+        signals.add("fref", ref, 0.0)
+        signals.add("fref", ref + 4 * NS, VDD)
     for name in ("early", "lock_done"):
         signals.add(name, 1 * NS, 0.0)
     return signals.render(11400 * NS)
@@ -138,9 +150,45 @@ def test_whole_bench(tmp_path):
     assert figures["fs_after_gap_ghz"] == pytest.approx(0.99, rel=1e-4)
     assert figures["fs_ghz"] == pytest.approx(1.015, rel=1e-4)
     assert figures["lock_time_us"] == pytest.approx(1.084 - 0.040, abs=1e-3)
+    assert figures["fs_after_early_ref_ghz"] == pytest.approx(1.005, rel=1e-4)
+    assert figures["search_ref_delay_ns"] == pytest.approx(1.2, abs=0.01)
     assert figures["trim_code"] == 6
     assert figures["servo_gain"] == pytest.approx(0.4, abs=0.01)
+    assert figures["lock_error_ps"] == pytest.approx(40 + 400 * 0.6 ** 18, abs=0.5)
     assert "search_mismatches" not in figures
+
+
+def test_early_ref_is_the_worst(tmp_path):
+    print("bench: the pair after the early ref is the worst, in both orders with the drop")
+    write_waves(tmp_path, scenario(rate_after_drop=1.01, rate_after_early=0.98))
+    figures = lock_edges.measure(lock_edges.read_waves(tmp_path / lock_edges.WAVES), VDD)
+    assert figures["fs_ghz"] == pytest.approx(0.98, rel=1e-4)
+    write_waves(tmp_path, scenario(rate_after_drop=0.98, rate_after_early=1.01))
+    figures = lock_edges.measure(lock_edges.read_waves(tmp_path / lock_edges.WAVES), VDD)
+    assert figures["fs_ghz"] == pytest.approx(0.98, rel=1e-4)
+    assert figures["fs_after_early_ref_ghz"] == pytest.approx(1.01, rel=1e-4)
+
+
+def test_early_pair_is_left_out_of_the_lock_time(tmp_path):
+    print("bench: a bad rate on the early pair itself does not restart the lock time")
+    write_waves(tmp_path, scenario(rate_on_early=1.03))
+    figures = lock_edges.measure(lock_edges.read_waves(tmp_path / lock_edges.WAVES), VDD)
+    assert figures["lock_time_us"] == pytest.approx(1.084 - 0.040, abs=1e-3)
+    assert figures["fs_ghz"] == pytest.approx(1.015, rel=1e-4)
+
+
+def test_missing_early_ref_fails(tmp_path):
+    print("input: no pair with an early ref")
+    write_waves(tmp_path, scenario(early_ref=0.0))
+    assert lock_edges.main(["lock_edges.py", str(tmp_path)]) != 0
+
+
+def test_ref_on_the_wrong_edge_fails(tmp_path):
+    print("input: ref with the sense of the buffered a_ref, rising")
+    waves = scenario()
+    waves["ref"] = VDD - waves["ref"]
+    write_waves(tmp_path, waves)
+    assert lock_edges.main(["lock_edges.py", str(tmp_path)]) != 0
 
 
 def test_search_against_reference(tmp_path):
@@ -166,8 +214,8 @@ def test_lock_time_restarts_after_a_bad_pair(tmp_path):
     print("bench: a bad pair after the drop restarts the lock time")
     write_waves(tmp_path, scenario(rate_after_drop=1.03))
     figures = lock_edges.measure(lock_edges.read_waves(tmp_path / lock_edges.WAVES), VDD)
-    gap_end = (11310 + 5) * NS + 15 * NS / 0.99
-    assert figures["lock_time_us"] == pytest.approx((gap_end - 40 * NS) * 1e6, abs=1e-3)
+    settled = (60 + 50 * 27 + 5) * NS + 15 * NS / 1.005
+    assert figures["lock_time_us"] == pytest.approx((settled - 40 * NS) * 1e6, abs=1e-3)
 
 
 def test_mismatch_counted(tmp_path):

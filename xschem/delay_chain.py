@@ -12,6 +12,9 @@ ELEMENTS = 16
 STARVE_W, STARVE_L = 2, 3
 DIODE_UNITS = 9
 
+# lead elements, every device LEAD_SCALE times an element's width, driving as many write-line loads
+LEAD_SCALE = 4
+
 # trim and control currents, as mirrors of the 10 uA master diode (nfet 2/1)
 BASE_W = 3.8
 LSB_W, LSB_L = 0.47, 2
@@ -28,6 +31,7 @@ sheet.port("vctrl", "in")
 for bit in range(4):
     sheet.port(f"trim{bit}", "in")
 sheet.port("nbias", "in")
+sheet.port("vc", "in")
 for i in range(1, ELEMENTS + 1):
     sheet.port(f"wr{i}", "out")
 sheet.port("tap", "out")
@@ -56,6 +60,34 @@ def nand2(name, a, b, y, wn=0.84, wp=0.84, note=""):
     pmos(f"MPB_{name}", y, b, "vdd", wp)
 
 
+def tgate(name, a, b, on, off, wn, wp, note=""):
+    nmos(f"MN_{name}", a, on, b, wn, note=note)
+    pmos(f"MP_{name}", a, off, b, wp)
+
+
+def polarity(name, a, invert, y, note=""):
+    # Both branches are built and loaded in every instance, and the static input picks one, so the
+    # A_in and A_ref paths hold the same devices. The held-on gate stands in for the inverter's delay.
+    inverter(f"{name}_pol", invert, f"{name}_pol_b", note=note)
+    inverter(f"{name}_neg", a, f"{name}_negative", wn=0.84, wp=1.68)
+    tgate(f"{name}_pass", a, f"{name}_positive", "vdd", "vss", 0.64, 0.64)
+    tgate(f"{name}_sn", f"{name}_negative", y, invert, f"{name}_pol_b", 0.84, 0.84)
+    tgate(f"{name}_sp", f"{name}_positive", y, f"{name}_pol_b", invert, 0.84, 0.84)
+
+
+def lead_element(name, a, y, note=""):
+    scale = LEAD_SCALE
+    pmos(f"MPS_{name}", f"x_{name}", "vbp", "vdd", STARVE_W * scale, STARVE_L, kind="pfet_01v8_lvt", nf=2 * scale,
+         note=note)
+    pmos(f"MPI_{name}", f"s_{name}", a, f"x_{name}", 0.42 * scale, nf=scale)
+    nmos(f"MNI_{name}", f"s_{name}", a, "vss", 1.5 * scale, nf=scale)
+    nmos(f"MN2_{name}", y, f"s_{name}", "vss", 2 * scale, nf=scale)
+    pmos(f"MP2_{name}", y, f"s_{name}", "vdd", 3 * scale, nf=scale)
+
+    # write-switch gates with their source at vc, one per scale unit
+    nmos(f"MNW_{name}", "vc", y, "vc", 7 * scale, nf=scale)
+
+
 def element(index, a, y, note=""):
     # Keep the starving device at the rail, so its gate sees no source swing and the
     # leading edge of all 16 lines does not kick vbp.
@@ -67,14 +99,27 @@ def element(index, a, y, note=""):
     pmos(f"MP2_{index}", y, f"s{index}", "vdd", 3)
 
 
-# gate a_in and a_ref with wr_en through identical paths
-nand2("gin", "a_in", "wr_en", "ain_n", note="same gate and buffer for a_in and a_ref")
-inverter("bin", "ain_n", "ain_b")
-nand2("gref", "a_ref", "wr_en", "aref_n")
-inverter("bref", "aref_n", "ref")
+# turn the rising edge of a_ref into a falling edge through the same gate as a_in
+polarity("pin", "a_in", "vss", "ain_p", note="same gates and buffers for a_in and a_ref")
+polarity("pref", "a_ref", "vdd", "aref_p")
+
+# gate both with wr_en
+nand2("gin", "ain_p", "wr_en", "ain_n")
+inverter("bin", "ain_n", "ain_b", wn=1.5, wp=3)
+nand2("gref", "aref_p", "wr_en", "aref_n")
+inverter("bref", "aref_n", "aref_b", wn=1.5, wp=3)
+
+# lead elements, so every counted element is driven by an element's edge
+# ref falls one lead element after a_ref rises, as wr0 does after a_in falls.
+lead_element("lin", "ain_b", "wr0", note="lead elements, 4x an element, 4 write-switch gates each")
+lead_element("lref", "aref_b", "ref")
+
+# match the loads of wr0 and ref, which also drives the phase detector's inverter and a dummy element
+inverter("lsense", "wr0", "lead_sense", wn=0.42, wp=1.26, note="copy of the detector's input inverter")
+element(ELEMENTS + 2, "ref", "ref_dummy", note="dummy element on ref, as on wr16")
 
 # sixteen elements and a dummy load element
-previous = "ain_b"
+previous = "wr0"
 for i in range(1, ELEMENTS + 1):
     element(i, previous, f"wr{i}")
     previous = f"wr{i}"
@@ -115,7 +160,7 @@ for unit in range(VCTRL_OUT_UNITS):
 # estimated wire load
 sheet.column, sheet.row = 0, sheet.row + 1
 sheet.text("estimated wire load", -40, 200 * sheet.row - 60, size=0.4)
-wires = [("vbp", "20f"), ("ain_b", "3f"), ("ref", "10f"), ("nbias", "10f"), ("vctrl", "5f"), ("nv", "3f")]
+wires = [("vbp", "20f"), ("ain_b", "3f"), ("aref_b", "3f"), ("wr0", "20f"), ("ref", "20f"), ("nbias", "10f"), ("vctrl", "5f"), ("nv", "3f")]
 wires += [(f"wr{i}", "2f") for i in range(1, ELEMENTS + 1)]
 for net, value in wires:
     sheet.place("capa.sym", {"name": f"Cw_{net}", "value": value, "m": 1}, {"p": net, "m": "vss"})

@@ -12,10 +12,9 @@ of a large gate has reached the rail first.} -380 -840 0 0 0.2 0.2 {}
 T {M_in enable} -1030 -345 0 0 0.15 0.15 {}
 T {M_out enable} -1030 -545 0 0 0.15 0.15 {}
 T {connect vin to the top bus and the top bus to aout
-The native device carries mid-range, where the LVT NMOS is off and the LVT PMOS
-has little overdrive at ss_m40. M_in gives 55 to 119 ohm at ss_m40 and 86 to
-140 ohm at fs_105 over 0.6 to 1.2 V. M_out gives 157 to 291 ohm over 0.55 to
-1.25 V at ss_m40 and fs_105.} -1080 -300 0 0 0.2 0.2 {}
+The plain M_in holds the bus at vin outside a burst. Its native device carries
+mid-range, where the LVT NMOS is off and the LVT PMOS has little overdrive at
+ss_m40. M_out gives 157 to 291 ohm over 0.55 to 1.25 V at ss_m40 and fs_105.} -1080 -300 0 0 0.2 0.2 {}
 T {native, with the TG under 150 ohm
 at 0.6 to 1.2 V, ss_m40} -1080 20 0 0 0.15 0.15 {}
 T {low end} -900 20 0 0 0.15 0.15 {}
@@ -25,8 +24,18 @@ T {under 300 ohm, pole above
 500 MHz in the read loop} -620 20 0 0 0.15 0.15 {}
 T {sixteen cells, in the order of the layout} 0 -200 0 0 0.3 0.3 {}
 T {form each read line from ptr and rd_en} 0 280 0 0 0.3 0.3 {}
-T {estimated wire load
-The top bus takes the 0.1 pF of wiring in the bandwidth budget.} -1040 560 0 0 0.2 0.2 {}
+T {bootstrap M_in while a write line is high
+wr16 is high from the leading edge of A_in to the end of the burst. Outside that
+window CB is charged to vdd and the plain switch alone holds the bus at vin.
+Inside it CB sits between vin and the gate of MBS, so its V_GS stays near vdd.} -2200 -560 0 0 0.2 0.2 {}
+T {boost window} -2150 -345 0 0 0.15 0.15 {}
+T {buffer wr16 beside cell 16
+The boost gate sits at the far end of the row. It gets a buffered copy,
+so wr16 carries one small gate and a short wire like the other write lines.} 4680 -500 0 0 0.2 0.2 {}
+T {3.3 V devices wherever a gate
+or drain rises above vdd} -2200 20 0 0 0.15 0.15 {}
+T {takes B to vin at once,
+so the boost settles at ss_m40} -1600 20 0 0 0.15 0.15 {}
 N -980 -80 4800 -80 {lab=top}
 N -100 80 4780 80 {lab=vc}
 N -160 120 4800 120 {lab=rbus}
@@ -204,43 +213,66 @@ N 4920 400 4960 400 {lab=rd16}
 N 4660 390 4700 390 {lab=ptr16}
 N 4680 480 4680 410 {lab=rd_en}
 N 4680 410 4700 410 {lab=rd_en}
-N -1040 730 1840 730 {lab=vss}
-N -1000 650 -1000 670 {lab=top}
-N -920 650 -920 670 {lab=rbus}
-N -840 650 -840 670 {lab=vin}
-N -760 650 -760 670 {lab=aout}
-N -680 650 -680 670 {lab=bottom1}
-N -600 650 -600 670 {lab=bottom2}
-N -520 650 -520 670 {lab=bottom3}
-N -440 650 -440 670 {lab=bottom4}
-N -360 650 -360 670 {lab=bottom5}
-N -280 650 -280 670 {lab=bottom6}
-N -200 650 -200 670 {lab=bottom7}
-N -120 650 -120 670 {lab=bottom8}
-N -40 650 -40 670 {lab=bottom9}
-N 40 650 40 670 {lab=bottom10}
-N 120 650 120 670 {lab=bottom11}
-N 200 650 200 670 {lab=bottom12}
-N 280 650 280 670 {lab=bottom13}
-N 360 650 360 670 {lab=bottom14}
-N 440 650 440 670 {lab=bottom15}
-N 520 650 520 670 {lab=bottom16}
-N 600 650 600 670 {lab=wr1}
-N 680 650 680 670 {lab=wr2}
-N 760 650 760 670 {lab=wr3}
-N 840 650 840 670 {lab=wr4}
-N 920 650 920 670 {lab=wr5}
-N 1000 650 1000 670 {lab=wr6}
-N 1080 650 1080 670 {lab=wr7}
-N 1160 650 1160 670 {lab=wr8}
-N 1240 650 1240 670 {lab=wr9}
-N 1320 650 1320 670 {lab=wr10}
-N 1400 650 1400 670 {lab=wr11}
-N 1480 650 1480 670 {lab=wr12}
-N 1560 650 1560 670 {lab=wr13}
-N 1640 650 1640 670 {lab=wr14}
-N 1720 650 1720 670 {lab=wr15}
-N 1800 650 1800 670 {lab=wr16}
+N -2140 -440 -1860 -440 {lab=vdd}
+N -2140 -360 -1860 -360 {lab=vss}
+N -2180 -410 -2140 -410 {lab=wr16_buf}
+N 4860 -340 5020 -340 {lab=vdd}
+N 4860 -260 5020 -260 {lab=vss}
+N 4820 -300 4860 -300 {lab=wr16}
+N 4940 -300 4980 -300 {lab=wr16_n}
+N 5060 -300 5100 -300 {lab=wr16_buf}
+N -2180 -390 -2140 -390 {lab=in_on}
+N -2060 -400 -2020 -400 {lab=boost_n}
+N -1940 -400 -1900 -400 {lab=boost_on}
+N -1820 -400 -1780 -400 {lab=boost_off}
+N -2100 -280 -2100 -260 {lab=boot}
+N -2100 -280 -2080 -280 {lab=boot}
+N -2080 -280 -1940 -280 {lab=boot}
+N -1940 -280 -1940 -260 {lab=boot}
+N -1940 -280 -1920 -280 {lab=boot}
+N -1920 -280 -1800 -280 {lab=boot}
+N -1800 -280 -1800 -260 {lab=boot}
+N -2100 -230 -2080 -230 {lab=boot}
+N -2080 -230 -2080 -280 {lab=boot}
+N -1940 -230 -1920 -230 {lab=boot}
+N -1920 -230 -1920 -280 {lab=boot}
+N -2140 -230 -2160 -230 {lab=gate}
+N -2160 -230 -2160 -140 {lab=gate}
+N -2160 -140 -2100 -140 {lab=gate}
+N -2100 -140 -1980 -140 {lab=gate}
+N -1980 -140 -1940 -140 {lab=gate}
+N -1940 -140 -1860 -140 {lab=gate}
+N -2100 -140 -2100 -80 {lab=gate}
+N -1940 -200 -1940 -140 {lab=gate}
+N -1980 -140 -1980 -50 {lab=gate}
+N -1860 -140 -1860 -50 {lab=gate}
+N -1860 -50 -1840 -50 {lab=gate}
+N -1800 -200 -1800 -110 {lab=boot_low}
+N -1800 -110 -1800 -80 {lab=boot_low}
+N -1800 -110 -1660 -110 {lab=boot_low}
+N -1660 -110 -1660 -80 {lab=boot_low}
+N -1660 -110 -1540 -110 {lab=boot_low}
+N -1540 -110 -1540 -80 {lab=boot_low}
+N -2100 -200 -2100 -180 {lab=vdd}
+N -1980 -230 -2000 -230 {lab=boost_off}
+N -2140 -50 -2160 -50 {lab=boost_off}
+N -2100 -20 -2100 0 {lab=vss}
+N -2100 -50 -2080 -50 {lab=vss}
+N -1940 -80 -1940 -100 {lab=top}
+N -1940 -20 -1940 0 {lab=vin}
+N -1940 -50 -1920 -50 {lab=vss}
+N -1800 -20 -1800 0 {lab=vin}
+N -1800 -50 -1780 -50 {lab=vss}
+N -1700 -50 -1720 -50 {lab=boost_off}
+N -1660 -20 -1660 0 {lab=vss}
+N -1660 -50 -1640 -50 {lab=vss}
+N -1580 -50 -1600 -50 {lab=boost_on}
+N -1540 -20 -1540 0 {lab=vin}
+N -1540 -50 -1520 -50 {lab=vss}
+N -1420 -80 -1420 -100 {lab=vin}
+N -1420 -20 -1420 0 {lab=boot_low}
+N -1460 -50 -1480 -50 {lab=boost_off}
+N -1420 -50 -1400 -50 {lab=vdd}
 C {iopin.sym} -1040 0 2 0 {name=p1 lab=vin}
 C {iopin.sym} -100 80 2 0 {name=p2 lab=vc}
 C {iopin.sym} -320 0 0 0 {name=p3 lab=aout}
@@ -442,76 +474,52 @@ C {lab_pin.sym} 4000 400 0 1 {name=ld13 sig_type=std_logic lab=rd13}
 C {lab_pin.sym} 4320 400 0 1 {name=ld14 sig_type=std_logic lab=rd14}
 C {lab_pin.sym} 4640 400 0 1 {name=ld15 sig_type=std_logic lab=rd15}
 C {lab_pin.sym} 4960 400 0 1 {name=ld16 sig_type=std_logic lab=rd16}
-C {capa.sym} -1000 700 0 0 {name=Cw_top value=100f m=1}
-C {capa.sym} -920 700 0 0 {name=Cw_rbus value=50f m=1}
-C {capa.sym} -840 700 0 0 {name=Cw_vin value=30f m=1}
-C {capa.sym} -760 700 0 0 {name=Cw_aout value=20f m=1}
-C {capa.sym} -680 700 0 0 {name=Cw_bottom1 value=1f m=1}
-C {capa.sym} -600 700 0 0 {name=Cw_bottom2 value=1f m=1}
-C {capa.sym} -520 700 0 0 {name=Cw_bottom3 value=1f m=1}
-C {capa.sym} -440 700 0 0 {name=Cw_bottom4 value=1f m=1}
-C {capa.sym} -360 700 0 0 {name=Cw_bottom5 value=1f m=1}
-C {capa.sym} -280 700 0 0 {name=Cw_bottom6 value=1f m=1}
-C {capa.sym} -200 700 0 0 {name=Cw_bottom7 value=1f m=1}
-C {capa.sym} -120 700 0 0 {name=Cw_bottom8 value=1f m=1}
-C {capa.sym} -40 700 0 0 {name=Cw_bottom9 value=1f m=1}
-C {capa.sym} 40 700 0 0 {name=Cw_bottom10 value=1f m=1}
-C {capa.sym} 120 700 0 0 {name=Cw_bottom11 value=1f m=1}
-C {capa.sym} 200 700 0 0 {name=Cw_bottom12 value=1f m=1}
-C {capa.sym} 280 700 0 0 {name=Cw_bottom13 value=1f m=1}
-C {capa.sym} 360 700 0 0 {name=Cw_bottom14 value=1f m=1}
-C {capa.sym} 440 700 0 0 {name=Cw_bottom15 value=1f m=1}
-C {capa.sym} 520 700 0 0 {name=Cw_bottom16 value=1f m=1}
-C {capa.sym} 600 700 0 0 {name=Cw_wr1 value=3f m=1}
-C {capa.sym} 680 700 0 0 {name=Cw_wr2 value=3f m=1}
-C {capa.sym} 760 700 0 0 {name=Cw_wr3 value=3f m=1}
-C {capa.sym} 840 700 0 0 {name=Cw_wr4 value=3f m=1}
-C {capa.sym} 920 700 0 0 {name=Cw_wr5 value=3f m=1}
-C {capa.sym} 1000 700 0 0 {name=Cw_wr6 value=3f m=1}
-C {capa.sym} 1080 700 0 0 {name=Cw_wr7 value=3f m=1}
-C {capa.sym} 1160 700 0 0 {name=Cw_wr8 value=3f m=1}
-C {capa.sym} 1240 700 0 0 {name=Cw_wr9 value=3f m=1}
-C {capa.sym} 1320 700 0 0 {name=Cw_wr10 value=3f m=1}
-C {capa.sym} 1400 700 0 0 {name=Cw_wr11 value=3f m=1}
-C {capa.sym} 1480 700 0 0 {name=Cw_wr12 value=3f m=1}
-C {capa.sym} 1560 700 0 0 {name=Cw_wr13 value=3f m=1}
-C {capa.sym} 1640 700 0 0 {name=Cw_wr14 value=3f m=1}
-C {capa.sym} 1720 700 0 0 {name=Cw_wr15 value=3f m=1}
-C {capa.sym} 1800 700 0 0 {name=Cw_wr16 value=3f m=1}
-C {lab_pin.sym} -1000 650 3 0 {name=lw1 sig_type=std_logic lab=top}
-C {lab_pin.sym} -920 650 3 0 {name=lw2 sig_type=std_logic lab=rbus}
-C {lab_pin.sym} -840 650 3 0 {name=lw3 sig_type=std_logic lab=vin}
-C {lab_pin.sym} -760 650 3 0 {name=lw4 sig_type=std_logic lab=aout}
-C {lab_pin.sym} -680 650 3 0 {name=lw5 sig_type=std_logic lab=bottom1}
-C {lab_pin.sym} -600 650 3 0 {name=lw6 sig_type=std_logic lab=bottom2}
-C {lab_pin.sym} -520 650 3 0 {name=lw7 sig_type=std_logic lab=bottom3}
-C {lab_pin.sym} -440 650 3 0 {name=lw8 sig_type=std_logic lab=bottom4}
-C {lab_pin.sym} -360 650 3 0 {name=lw9 sig_type=std_logic lab=bottom5}
-C {lab_pin.sym} -280 650 3 0 {name=lw10 sig_type=std_logic lab=bottom6}
-C {lab_pin.sym} -200 650 3 0 {name=lw11 sig_type=std_logic lab=bottom7}
-C {lab_pin.sym} -120 650 3 0 {name=lw12 sig_type=std_logic lab=bottom8}
-C {lab_pin.sym} -40 650 3 0 {name=lw13 sig_type=std_logic lab=bottom9}
-C {lab_pin.sym} 40 650 3 0 {name=lw14 sig_type=std_logic lab=bottom10}
-C {lab_pin.sym} 120 650 3 0 {name=lw15 sig_type=std_logic lab=bottom11}
-C {lab_pin.sym} 200 650 3 0 {name=lw16 sig_type=std_logic lab=bottom12}
-C {lab_pin.sym} 280 650 3 0 {name=lw17 sig_type=std_logic lab=bottom13}
-C {lab_pin.sym} 360 650 3 0 {name=lw18 sig_type=std_logic lab=bottom14}
-C {lab_pin.sym} 440 650 3 0 {name=lw19 sig_type=std_logic lab=bottom15}
-C {lab_pin.sym} 520 650 3 0 {name=lw20 sig_type=std_logic lab=bottom16}
-C {lab_pin.sym} 600 650 3 0 {name=lw21 sig_type=std_logic lab=wr1}
-C {lab_pin.sym} 680 650 3 0 {name=lw22 sig_type=std_logic lab=wr2}
-C {lab_pin.sym} 760 650 3 0 {name=lw23 sig_type=std_logic lab=wr3}
-C {lab_pin.sym} 840 650 3 0 {name=lw24 sig_type=std_logic lab=wr4}
-C {lab_pin.sym} 920 650 3 0 {name=lw25 sig_type=std_logic lab=wr5}
-C {lab_pin.sym} 1000 650 3 0 {name=lw26 sig_type=std_logic lab=wr6}
-C {lab_pin.sym} 1080 650 3 0 {name=lw27 sig_type=std_logic lab=wr7}
-C {lab_pin.sym} 1160 650 3 0 {name=lw28 sig_type=std_logic lab=wr8}
-C {lab_pin.sym} 1240 650 3 0 {name=lw29 sig_type=std_logic lab=wr9}
-C {lab_pin.sym} 1320 650 3 0 {name=lw30 sig_type=std_logic lab=wr10}
-C {lab_pin.sym} 1400 650 3 0 {name=lw31 sig_type=std_logic lab=wr11}
-C {lab_pin.sym} 1480 650 3 0 {name=lw32 sig_type=std_logic lab=wr12}
-C {lab_pin.sym} 1560 650 3 0 {name=lw33 sig_type=std_logic lab=wr13}
-C {lab_pin.sym} 1640 650 3 0 {name=lw34 sig_type=std_logic lab=wr14}
-C {lab_pin.sym} 1720 650 3 0 {name=lw35 sig_type=std_logic lab=wr15}
-C {lab_pin.sym} 1800 650 3 0 {name=lw36 sig_type=std_logic lab=wr16}
-C {lab_pin.sym} -1040 730 0 0 {name=lw37 sig_type=std_logic lab=vss}
+C {nand2_0p42_0p42.sym} -2100 -400 0 0 {name=x_boost}
+C {inv_0p65_1.sym} -1980 -400 0 0 {name=x_boost_on}
+C {inv_2_4.sym} -1860 -400 0 0 {name=x_boost_off}
+C {lab_pin.sym} -2140 -440 0 0 {name=lb1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -2140 -360 0 0 {name=lb2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -2180 -410 0 0 {name=lb3 sig_type=std_logic lab=wr16_buf}
+C {inv_0p42_0p84.sym} 4900 -300 0 0 {name=x_wr16_n}
+C {inv_0p65_1.sym} 5020 -300 0 0 {name=x_wr16_buf}
+C {lab_pin.sym} 4860 -340 0 0 {name=lw1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4860 -260 0 0 {name=lw2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4820 -300 0 0 {name=lw3 sig_type=std_logic lab=wr16}
+C {lab_wire.sym} 4960 -300 0 0 {name=lw4 sig_type=std_logic lab=wr16_n}
+C {lab_pin.sym} 5100 -300 0 1 {name=lw5 sig_type=std_logic lab=wr16_buf}
+C {lab_pin.sym} -2180 -390 0 0 {name=lb4 sig_type=std_logic lab=in_on}
+C {lab_wire.sym} -2040 -400 0 0 {name=lb5 sig_type=std_logic lab=boost_n}
+C {lab_wire.sym} -1920 -400 0 0 {name=lb6 sig_type=std_logic lab=boost_on}
+C {lab_pin.sym} -1780 -400 0 1 {name=lb7 sig_type=std_logic lab=boost_off}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -2120 -230 0 0 {name=MBC L=0.5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1960 -230 0 0 {name=MBT L=0.5 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1800 -230 0 0 {name=CB model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -2120 -50 0 0 {name=MBG L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} -1960 -50 0 0 {name=MBS L=0.5 W=100 nf=1 mult=1 ad=29 pd=200.58 as=29 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1820 -50 0 0 {name=MBV L=0.5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1680 -50 0 0 {name=MBL L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1560 -50 0 0 {name=MBN L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1440 -50 0 0 {name=MBP L=0.35 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -2100 -180 0 1 {name=lb8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -2000 -230 0 0 {name=lb9 sig_type=std_logic lab=boost_off}
+C {lab_pin.sym} -2160 -50 0 0 {name=lb10 sig_type=std_logic lab=boost_off}
+C {lab_pin.sym} -2100 0 0 1 {name=lb11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -2080 -50 0 1 {name=lb12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1940 -100 0 1 {name=lb13 sig_type=std_logic lab=top}
+C {lab_pin.sym} -1940 0 0 1 {name=lb14 sig_type=std_logic lab=vin}
+C {lab_pin.sym} -1920 -50 0 1 {name=lb15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1800 0 0 1 {name=lb16 sig_type=std_logic lab=vin}
+C {lab_pin.sym} -1780 -50 0 1 {name=lb17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1720 -50 0 0 {name=lb18 sig_type=std_logic lab=boost_off}
+C {lab_pin.sym} -1660 0 0 1 {name=lb19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1640 -50 0 1 {name=lb20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1600 -50 0 0 {name=lb21 sig_type=std_logic lab=boost_on}
+C {lab_pin.sym} -1540 0 0 1 {name=lb22 sig_type=std_logic lab=vin}
+C {lab_pin.sym} -1520 -50 0 1 {name=lb23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1420 -100 0 1 {name=lb24 sig_type=std_logic lab=vin}
+C {lab_pin.sym} -1420 0 0 1 {name=lb25 sig_type=std_logic lab=boot_low}
+C {lab_pin.sym} -1480 -50 0 0 {name=lb26 sig_type=std_logic lab=boost_off}
+C {lab_pin.sym} -1400 -50 0 1 {name=lb27 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} -2000 -280 0 0 {name=lb28 sig_type=std_logic lab=boot}
+C {lab_wire.sym} -2040 -140 0 0 {name=lb29 sig_type=std_logic lab=gate}
+C {lab_wire.sym} -1740 -110 0 0 {name=lb30 sig_type=std_logic lab=boot_low}

@@ -4,7 +4,7 @@ Holdbank is a 16-cell switched-capacitor waveform memory for SKY130. It records 
 
 ```
  a_in ──┐                                                              vin (50 ohm)
- a_ref ─┴─ wr_en gates ─ buffers ─► delay_chain ──wr1..wr16──► sampling_array ◄── M_in (LVT TG + native N)
+ a_ref ─┴─ polarity, wr_en ─ lead elements ─► delay_chain ──wr1..wr16──► sampling_array ◄── M_in (bootstrapped)
                                      │ tap, ref    ▲ vctrl          │ top bus ── M_out ──┐
                                      ▼             │                │ rbus               │
                               phase_detector ──────┘ (C_s)          ▼                    ▼
@@ -16,7 +16,7 @@ Holdbank is a 16-cell switched-capacitor waveform memory for SKY130. It records 
 
 ## Results
 
-Every figure below is from a `make test` run on a clean clone (commit 48704d9, all five corners, 10 fixed-seed mismatch samples at tt), simulated from the schematics. The circuit is still that first cut: the drawn sheets of the readout amplifier and the sampling array were found equal to the generated ones by netgen, and the later changes of the benches (the search check and the smaller cell moved to make targets, more amplifier figures) leave these figures as they were. No block is drawn yet, so no figure comes from an extracted layout, and the model that the specification asks for is not built yet.
+Every figure below is from a `make test` run on a clean clone (commit 48704d9, all five corners, 10 fixed-seed mismatch samples at tt), simulated from the schematics. No block is drawn yet, so no figure comes from an extracted layout, and the model that the specification asks for is not built yet.
 
 | Row | Limit | Worst | Where | Range over corners or samples |
 |---|---|---|---|---|
@@ -56,16 +56,25 @@ These are targets of the plan, not rows of the specification, and each has a des
 
 ## What you need
 
-The project runs on the `chip` machine image, which provides ngspice 45, xschem, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. It needs `signoff`, the project's sign-off command, installed on that image. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has passed everything except the items listed in `signoff/pending`.
+The project runs on the `chip` machine image, which provides ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. It needs `signoff`, the project's sign-off command, installed on that image. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has passed everything except the items listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine (Python packages from PyPI and the folder that xschem needs in your home directory):
 
 | Command | What it does |
 |---|---|
 | `make capture` | builds the netlists and the sequencer, runs the whole channel at the typical corner (lock from enable, a 50 MHz capture and 17 reads), and writes `build/capture.png`, the 16 read samples over the input waveform |
-| `make test` | builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and the simulation time of each bench |
+| `make test` | builds everything (netlists, the sequencer, the array layout), runs the pytest suite, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and the simulation time of each bench |
 
-Longer runs are make targets kept out of CI: `make crossed` (the shortest bench of each block at the crossed corners, see the note on crossed corners), `make lock-search` (the trim search against a fixed-bias reference chain) and `make small-cap` (the gain of a cell whose capacitor is 20% smaller).
+Longer runs are make targets kept out of CI, and their results are recorded in `doc/notes/`:
+
+| Command | What it does |
+|---|---|
+| `make crossed` | the shortest bench of each block at the crossed corners of `sweeps/crossed.toml` |
+| `make lock-search` | the trim search against a fixed-bias reference chain held at every code, at the five corners |
+| `make small-cap` | the gain of a cell whose capacitor is 20% smaller, at the five corners |
+| `make lead-mismatch` | the offset of the two lead-element paths over ten mismatch samples at tt |
+| `make schematic-compare` | netgen and a parameter check of each drawn leaf against the generated sheet it replaced |
+| `make layout-png` | the PNG of the array layout in `doc/` |
 
 `make test` took about 28 minutes on 8 cores in that run, and its benches took 200 minutes of single-thread ngspice time (lock 69, transfer 57, capture 34, readout 16, pedestal 14, skew 9). While you design, run one bench at one corner, for example `signoff sim signoff/holdbank.toml readout --corner tt -D worker=NAME`, which keeps its runs in `build/signoff/holdbank-NAME.sim.readout`.
 
@@ -90,7 +99,7 @@ The held samples sit above the input, because every write switch leaves the same
 
 **Calibration.** While enable is low the sequencer holds vctrl at vb and the charge pump off. After enable the host sends A_in and A_ref pairs at 20 MHz. The first pair settles the bias, and on the falling edge of A_ref of each of the next four pairs the sequencer reads the phase detector's early flag and settles one bit of the 4-bit starving trim, MSB first. It then releases vctrl to the charge pump, and lock_done rises 16 pairs later (21 pairs, 1.05 us). The search reruns only when enable is taken low.
 
-**Capture.** The leading edge of A_in closes all 16 write switches within about 1 ns, and every cell tracks the input. The falling edge of A_in at t_in runs down the delay chain, whose elements delay only falling edges, and opens write switch i at t_in + i T. The servo sets 16 T equal to the time from the falling edge of A_in to the rising edge of A_ref, so T is 1 ns when A_ref follows 16 ns later.
+**Capture.** The leading edge of A_in closes all 16 write switches within about 1.2 ns, and every cell tracks the input. The input switch is boosted while write line 16 is high, so from then until the burst ends its gate sits a fixed voltage above the input and its resistance (about 10 to 20 ohm) does not follow the input level. The falling edge of A_in at t_in runs through a lead element and then down the delay chain, whose elements delay only falling edges, and opens write switch i at t_in + T_lead + i T. A_ref passes a gate of the same kind and an identical lead element, so the servo sets 16 T equal to the time from the falling edge of A_in to the rising edge of A_ref, and T is 1 ns when A_ref follows 16 ns later.
 
 **Readout.** Send 17 pulses of rd_clk at 10 MHz, 20 ns high, and sample out 75 ns after each falling edge. The first rising edge enters read mode. wr_en then blocks A_in and A_ref, M_in opens, and M_out closes after it. While rd_clk is high the reset switch holds out and the read bus at vb. When rd_clk falls, the reset switch opens, and 1.4 to 3.4 ns later, depending on the corner, rd_en closes the read switch of the cell that the pointer selects (`capture` bench of the sign-off run above, schematic). The pointer and read mode step on ptr_clk, which readout_amp forms as rd_clk AND NOT rd_en, so the pointer can only move after rd_en has fallen. The 17th rising edge ends read mode. Readout is destructive, and the cells keep their samples only until the next A_in.
 
@@ -100,32 +109,30 @@ The held samples sit above the input, because every write switch leaves the same
 
 | Block | View | Contents |
 |---|---|---|
-| sampling_array | xschem leaf `xschem/sampling_array.sch` | 16 cells of a 50 fF cap_mim_m3_1, a 7/0.15 um write switch and a 0.65/0.15 um read switch; M_in (native NMOS with an LVT transmission gate); M_out; break-before-make of the two; 16 read-line AND gates |
+| sampling_array | xschem leaf `xschem/sampling_array.sch`, Magic layout `layout/sampling_array.tcl` | 16 cells of a 50 fF cap_mim_m3_1, a 7/0.15 um write switch and a 0.65/0.15 um read switch, one row at an 8 um pitch with a dummy at each end; M_in (native NMOS 20/0.5 with an LVT transmission gate, and a bootstrapped native NMOS 100/0.5 with a 1.25 pF boost capacitor); M_out; break-before-make of the two; 16 read-line AND gates; write line 16 buffered for the boost window |
 | readout_amp | xschem leaf `xschem/readout_amp.sch` | two-stage Miller OTA with an LVT PMOS input pair and a poly nulling resistor; reset switch with a charge-cancelling dummy; rst and rd_en non-overlap generator with RC delays; ptr_clk gate; master bias diode |
-| delay_chain | xschem leaf `xschem/delay_chain.sch` | wr_en gates and matched A_in and A_ref buffers; 16 five-transistor starved elements and a dummy; 4-bit trim and vctrl bias generator |
-| phase_detector | xschem leaf `xschem/phase_detector.sch` | edge latches cleared by A_in; early mutex; charge pump into a pump capacitor shared onto C_s only after a complete pair; precharge switch |
+| delay_chain | xschem leaf `xschem/delay_chain.sch`, written by `xschem/delay_chain.py` | polarity gates and wr_en gates with matched A_in and A_ref buffers; a lead element (four times an element, loaded by four write-switch gates at vc) in each path; 16 five-transistor starved elements and a dummy; 4-bit trim and vctrl bias generator |
+| phase_detector | xschem leaf `xschem/phase_detector.sch`, written by `xschem/phase_detector.py` | edge latches cleared by A_in, tap and ref both taken on their falling edges; early mutex; charge pump whose pulses end at the earlier of the normal reset and about 3 ns, with idle current steered into a dump follower of vctrl; pump capacitor shared onto C_s (four times C_p) only after a complete pair; restore and precharge switches |
 | sequencer | SystemVerilog `rtl/sequencer.sv` | trim search, handover, lock count, read mode and pointer |
 | holdbank | SPICE `design/holdbank.spice` | the four leaves, and the sequencer in d_cosim with a sky130_fd_sc_hd buffer on each output (`design/sequencer.spice`) |
 
-The readout amplifier and the sampling array are drawn in xschem, with symbols for the sampling cell and each gate size, and their sheets are the sources. The delay chain and the phase detector are still written by the Python scripts beside them (`xschem/NAME.py`, with `xschem/sheet.py`). `make` netlists every leaf with xschem into `build/xschem/`, and `make schematic-compare` checks a drawn leaf against the generated sheet that it replaced. Design notes, one per design failure with its cause and fix, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
+The readout amplifier and the sampling array are drawn in xschem, with symbols for the sampling cell and each gate size, and their sheets are the sources. The delay chain and the phase detector are still written as grids by the Python scripts beside them (`xschem/NAME.py`, with `xschem/sheet.py`), which is an open item. `make` netlists every leaf with xschem into `build/xschem/` and draws the array with Magic into `build/layout/`. Design notes, one per design failure with its cause and fix, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`, listed in the fragments `benches/*.toml` that `signoff/holdbank.toml` includes. Figures that need more than a `.meas` are computed by scripts in `scripts/`, each tested in `tests/`.
+Every bench is a plain ngspice deck in `benches/`, listed in the fragments `benches/*.toml` that the configurations include. `signoff/holdbank.toml` holds every locked row on the whole channel, with the array simulated from its extracted layout. `signoff/sampling_array.toml` signs off the drawn array alone (DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction and the bandwidth row). Figures that need more than a `.meas` are computed by scripts in `scripts/`, each tested in `tests/`.
 
 | Bench | Circuit | Figures |
 |---|---|---|
 | capture | whole channel with the sequencer in d_cosim: enable, 24 pairs, capture of a 50 MHz sine written at pi/2 at cell 1, an A_in during the fifth read, 17 reads sampled at 75 ns | fit_residual_mv (fails on a wrong count, gap, lock order, amplitude or phase), read_pulses, nonoverlap_ns, power in each mode |
-| lock | chain, phase detector, array and sequencer; 20 MHz pairs, one A_ref dropped, a 4 us gap | fs_ghz (worst of locked, after the drop and after the gap), lock_time_us, servo_gain, lock_error_ps |
-| bandwidth | array from 50 ohm, every write switch closed, AC at 0.6, 0.9 and 1.2 V | bw_mhz, worst cell and level |
+| lock | chain, phase detector, array and sequencer; 20 MHz pairs, one A_ref dropped, one A_ref 6 ns early, a 4 us gap | fs_ghz (worst of locked, after the drop, after the early A_ref and after the gap), lock_time_us, servo_gain, lock_error_ps, search_ref_delay_ns |
+| bandwidth | array from 50 ohm, every write switch pulsed closed, a 20 mV step at 0.6, 0.9 and 1.2 V, taken in the time domain because the boosted gate has no operating point | bw_mhz (worst cell and level), the lag of cells 1 and 16 at each level and its change, R_in |
 | pedestal | array, amplifier and chain at a fixed vctrl; one capture at 0.9 V and 16 reads; 10 mismatch samples | offset_spread_mv and each cell's offset |
-| transfer | as pedestal at 0.6, 0.75, 0.9, 1.05 and 1.2 V | gain_spread_pct, nonlinearity_pct, cell 1 and cells 2 to 16 apart |
+| transfer | as pedestal at 0.6, 0.75, 0.9, 1.05 and 1.2 V, then a ramp | gain_spread_pct, nonlinearity_pct, cell 1 and cells 2 to 16 apart, held_rate_ratio (the rate of the held samples' effective instants over the write-line rate of the same run) |
 | readout | array and amplifier into 2 pF; each extreme read after a long reset and after the other extreme | settle_ns, slew_ns, tau_ns |
-| amp_loop | amplifier with its real feedback in reset and in read, 2 pF | phase_margin_deg, crossover and margin of each |
-| skew | chain at a fixed vctrl with the array as load, 10 mismatch samples | skew_rms_ps |
+| amp_loop | amplifier with its real feedback in reset and in read (out at 0.65 V and 1.28 V), 2 pF | phase_margin_deg, crossover and margin of each, follower loop gain, read-mode amplifier gain at both ends |
+| skew | chain at a fixed vctrl with the array as load, 10 mismatch samples at tt and one run without mismatch at every corner | skew_rms_ps |
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its best figure, and every part of the specification that is not built yet: the behavioural model, the sequencer's logic bench, reset test and OpenROAD flow, the array's layout, and the faults that go with them. CI prints it after every sign-off run. `signoff/sampling_array.toml` signs off the drawn array alone once its layout is in, and until then holds its bandwidth row on the schematic.
-
-The repairs of the design review's section on the first cut (lead elements, a bounded pump, a steered chain element, a bootstrapped input switch, a ramp measurement of the held-sample rate, and the Magic layout of the array with a planted layout fault) were built and checked block by block, and are kept in the project's history. Together they failed the capture bench at every corner, so they are not in the design yet (see the design review).
+`signoff/pending` lists every row that is not met, with its best figure, and every part of the specification that is not built yet: the behavioural model, the sequencer's logic bench, reset test and OpenROAD flow, the array's layout, and the faults that go with them. CI prints it after every sign-off run.

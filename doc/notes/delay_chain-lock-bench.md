@@ -1,25 +1,27 @@
 # Delay chain lock bench
 
-The `lock` bench runs the delay chain, the phase detector, the sampling array and the readout amplifier (for nbias) with the sequencer in d_cosim. The host sends 20 MHz pairs from 60 ns, drops the a_ref of pair 24 (after lock_done), and sends one more pair 4 us after pair 25, the longest gap that the host may leave before a capture. A second delay chain runs beside the servo at vctrl = vb, with every trim code held for two pairs, and its write lines carry the array's write-switch gate and wire. `scripts/lock_edges.py` reads the waveforms and prints the figures below.
+The `lock` bench runs the delay chain, the phase detector, the sampling array and the readout amplifier (for nbias) with the sequencer in d_cosim. The host sends 20 MHz pairs from 60 ns, drops the a_ref of pair 24 (after lock_done), sends the a_ref of pair 26 6 ns early, so that its pulse runs alone into the detector's bound, and sends one more pair 4 us after pair 27, the longest gap that the host may leave before a capture. A second delay chain runs beside the servo at vctrl = vb, with every trim code held for two pairs, and its write lines carry the array's write-switch gate and wire. `scripts/lock_edges.py` reads the waveforms and prints the figures below.
 
 | Figure | Meaning |
 |---|---|
-| fs_ghz | worst of the next three, farthest from 1.0 |
+| fs_ghz | worst of the next four, farthest from 1.0 |
 | fs_locked_ghz | 15/(t16 - t1) on the pair before the dropped a_ref |
 | fs_after_drop_ghz | the same on the pair after the dropped a_ref |
 | fs_after_gap_ghz | the same on the pair after the 4 us gap |
-| lock_time_us | from enable until every later pair is within 2% of 1 GS/s, or until lock_done if later |
+| fs_after_early_ref_ghz | the same on the pair after the early a_ref |
+| search_ref_delay_ns | longest time from a_ref rising to ref falling over the five search pairs, which must stay well under the 4 ns before the sequencer reads early |
+| lock_time_us | from enable until every later pair is within 2% of 1 GS/s, or until lock_done if later, leaving out the early pair's own burst |
 | search_mismatches | search pairs whose early flag differs from the reference chain's timing for the code on the trim pins during that pair |
 | trim_code, fixed_code | code on the trim pins at lock_done, and the code that a search on the reference chain's timing finds |
 | trim_lsb_pct | largest step of T between adjacent codes, as a share of T, on the reference chain |
 | servo_gain | median of 1 - e(n+1)/e(n) over the servo pairs, errors taken about the settled error |
-| lock_error_ps | tap falling minus ref rising on the last locked pair (the detector's static offset) |
+| lock_error_ps | tap falling minus ref falling on the last locked pair (the detector's static offset) |
 
 The deck also prints the chain's and the detector's supply power over a calibration pair and over the idle gap.
 
 ## Results
 
-Every figure below is from the `lock` bench in a `make test` run on a clean clone (commit 1a4dd55), on the delay_chain and phase_detector schematics. The run on commit 48704d9 gave the same figures.
+The figures after the lead elements and the bounded pump are in the notes on the delay chain lead elements and on phase detector lone edges. Every figure below is from the `lock` bench in a `make test` run on a clean clone (commit 1a4dd55), on the delay_chain and phase_detector schematics. The run on commit 48704d9 gave the same figures.
 
 | Figure | tt | ss_m40 | ff_105 | sf_m40 | fs_105 |
 |---|---|---|---|---|---|
