@@ -179,12 +179,15 @@ drc off
 snap internal
 
 # floorplan of a cell column, pitch 8 um
+# The read bus runs below the switches, where no bottom-plate strap crosses it. Every unselected
+# bottom plate follows the output during a read, and its coupling to the read bus takes charge
+# from the cell being read, which lowers the read gain.
 set pitch 8.0
 set cells 16
 set yW 16.6
 set yR 16.6
 set vc_y 11.55
-set rbus_y 20.6
+set rbus_y 12.45
 set cap_y 25.4
 set top_y 28.9
 set edge_y 31.0
@@ -231,8 +234,9 @@ proc column {xl dummy} {
     if {!$dummy} {
         vwire metal2 [expr {$xw - 0.22}] $vc_y 14.0 0.2
         via via1 [expr {$xw - 0.22}] $vc_y
-        vwire metal2 [expr {$xr + 0.22}] $yR $rbus_y 0.2
-        via via2 [expr {$xr + 0.22}] $rbus_y
+        hwire metal2 $yR [expr {$xr + 0.22}] [expr {$xr + 0.45}] 0.2
+        via via2 [expr {$xr + 0.45}] $yR
+        vwire metal3 [expr {$xr + 0.45}] $rbus_y $yR 0.3
         rect metal4 [expr {$xc - 2.5}] [expr {$cap_y + 1.0}] [expr {$xc + 0.5}] $top_y
         vwire metal2 $wr [expr {$yW + 4.3}] $edge_y 0.2
         return
