@@ -24,6 +24,6 @@ The read bus now runs on metal3 at y = 12.45 um, below the switches and above th
 | Layout | Bottom plate to read bus, per cell | Fitted amplitude at tt |
 |---|---|---|
 | read bus between switches and capacitors | 0.72 fF | -16.0% |
-| read bus below the switches | 0.195 fF | -5.7% (residual 1.12 mV, commit of this change) |
+| read bus below the switches | 0.195 fF | -5.7% (residual 1.12 mV, `capture`, tt, commit b753116) |
 
 The rest is in the read switch, so a lower figure needs a different switch: a series pair whose middle node is held at V_C while the cell is not selected keeps both couplings on a quiet node. That cell is not built.
