@@ -11,7 +11,7 @@ all: netlists rtl layout
 netlists: $(NETLISTS)
 
 # write the leaves that still come from a generator
-schematics: xschem/delay_chain.sch xschem/phase_detector.sch
+schematics: xschem/delay_chain.sch
 
 xschem/%.sch: xschem/%.py xschem/sheet.py
 	python3 $<
@@ -24,9 +24,10 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 # compare the drawn leaves with the netlists of the generated sheets they replace
 # Run it by hand, never in CI. It netlists each old sheet from git history under build/compare.
-SHEETS_COMMIT := 13d14fe
+# The amplifier replaced the sheet of 13d14fe, the chain and the detector those of 5b2a909.
 schematic-compare: netlists
-	bash scripts/schematic_compare.sh $(SHEETS_COMMIT) $(LEAVES)
+	bash scripts/schematic_compare.sh 13d14fe readout_amp
+	bash scripts/schematic_compare.sh 5b2a909 delay_chain phase_detector
 
 # set up a fresh machine
 setup:
