@@ -1,8 +1,10 @@
 * input bandwidth and lag of the sampling array
 
-* set the supply and vc
+* set the supply, and vb and vc through the host's references
 Vdd vdd 0 {vdd}
-Vvc vc 0 0.6
+Vref ref_src 0 0.6
+Rvb ref_src vb 10
+Rvc ref_src vc 10
 
 * hold each level for one write pulse, then step it by 20 mV
 * The input switch is bootstrapped only while a write line is high, so the array is
@@ -36,16 +38,14 @@ Xwr14 wr_src wr14 vdd 0 write_driver
 Xwr15 wr_src wr15 vdd 0 write_driver
 Xwr16 wr_src wr16 vdd 0 write_driver
 
-* hold aout and rbus at vb
-* In write mode both sit behind open switches (M_out and the read switches), and the readout
-* amplifier holds them at vb as a follower, so a source at vb stands in for it here.
-Vaout aout 0 0.6
-Vrbus rbus 0 0.6
+* hold aout and rbus with the readout amplifier, a follower of vb in write mode
+Xamp vb rbus aout 0 0 rd_en ptr_clk ibias nbias vdd 0 readout_amp
+Ibias vdd ibias 10u
+Cpin aout 0 2p
 
-* keep the array in write mode with no read line
-Vlow low 0 0
+* keep the array in write mode with no pointer
 Xdut vin vc aout rbus wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16
-+ low low low low low low low low low low low low low low low low low low vdd 0 sampling_array
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rd_en 0 vdd 0 sampling_array
 
 * A 5 ps step and a vntol of 0.1 uV hold the integration error of the 20 mV step under 0.1%.
 .option reltol=1e-4 vntol=1e-7

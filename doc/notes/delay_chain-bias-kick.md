@@ -1,12 +1,12 @@
 # Delay chain bias kick
 
-The steered element below is not in the design at present. It removed the bow, but in the whole channel it broke the capture, and the chain went back to the five-transistor element behind the lead elements (see Integration). Its design is kept on record here for the next attempt.
+The steered element below is not in the design at present. It removed the bow, but it left the design while a capture failure of the whole channel was blamed on it, and the chain went back to the five-transistor element behind the lead elements. Its design is kept on record here for the next attempt.
 
 ## Integration
 
-With the steered element, the lead elements, the bounded pump and the extracted array together, the `capture` bench at tt read the top of the 50 MHz sine 83 mV low (cell 1 at 1.136 V where the same bench on the five-transistor chain read 1.219 V), the fitted amplitude came out 16% low, and the function rows failed. The cause is the leading edge. The steered element's pull-down fights its pull-up and drives the write line through a 1/0.15 and 1.5/0.15 inverter, so the leading edge of A_in takes about 140 ps per element, and write line 16 rose 2.27 ns after write line 1 (ngspice on the tt skew deck of the merged chain, outside `signoff sim`). The input switch is boosted only while write line 16 is high, so its boost now started about 1.7 ns before cell 1 sampled, and the charge that the boost draws from vin had not settled. A weaker pull-up (0.42/0.5) only brought the ripple to 2.13 ns. The same capture on the five-transistor chain, where write line 16 rises about 1.2 ns after A_in, met the function rows at tt (fit residual 1.24 mV, amplitude -0.7%, commit 9b45457, schematic).
+With the steered element, the lead elements, the bounded pump and the extracted array together, the `capture` bench at tt read the top of the 50 MHz sine 83 mV low (cell 1 at 1.136 V where the same bench on the five-transistor chain read 1.219 V), and the fitted amplitude came out 16% low. The steered element's leading edge was suspected first. It takes about 140 ps per element, so write line 16 rose 2.27 ns after write line 1 (ngspice on the tt skew deck of the merged chain, outside `signoff sim`), and the boost of the input switch, which starts when write line 16 rises, began only about 1.7 ns before cell 1 sampled.
 
-The fix for the next attempt is to start the boost window from the first write line to rise (write line 1, buffered beside cell 1 as write line 16 is beside cell 16) and hold it until write line 16 falls, or to give the steered element a stronger output stage, and then to run the capture bench at every corner before the chain changes again.
+That explanation was wrong. A capture at tt on each step of the history showed that the steered element with the schematic array read the sine within 0.4% (commit 12bb096, fit residual 0.10 mV), and that the drawn array alone took the 16%, through the coupling of its read bus to the bottom plates (see the note on the read bus coupling). The leading-edge ripple is still real. Before the steered element comes back, the boost window must be shown to settle at ss_m40 with it, for example by starting the window from write line 1, buffered beside cell 1 as write line 16 is beside cell 16, and the capture bench must run at every corner.
 
 ## Steered element
 

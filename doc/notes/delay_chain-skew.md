@@ -25,7 +25,7 @@ The row is missed by a factor of about 3.5. In sample 1 the 15 intervals run fro
 
 ## Without mismatch
 
-The same bench without samples gives the systematic part, which the stretch row skew_systematic holds to 5 ps at every corner. On commit 0abc378 (five-transistor element) it was 28.4 ps at tt, from the bias kick. On commit 2191e1b (steered element) it is 2.7 to 4.4 ps over the five corners. The steered element is not in the design at present, because its slow leading edge broke the capture (see the note on the delay chain bias kick), so the row is missed again.
+The same bench without samples gives the systematic part, which the stretch row skew_systematic holds to 5 ps at every corner. On commit 0abc378 (five-transistor element) it was 28.4 ps at tt, from the bias kick. On commit 2191e1b (steered element) it is 2.7 to 4.4 ps over the five corners. The steered element is not in the design at present (see the note on the delay chain bias kick), so the row is missed again.
 
 ## Mismatch split
 
