@@ -1,6 +1,6 @@
 # Drawn leaf schematics
 
-The readout amplifier and the sampling array are drawn in xschem, and their sheets are the sources of their netlists. The amplifier, its bias branch and the compensation are wired with real wires, and net labels only join one group to another (the reset switch, the phase logic, the non-overlap delays, the wire load). The delay chain and the phase detector are still written by their generators, `xschem/delay_chain.py` and `xschem/phase_detector.py`, through `make schematics`.
+The readout amplifier, the sampling array and the delay chain are drawn in xschem, and their sheets are the sources of their netlists. The amplifier, its bias branch and the compensation are wired with real wires, and net labels only join one group to another (the reset switch, the phase logic, the non-overlap delays, the wire load). The phase detector is still written by its generator, `xschem/phase_detector.py`, through `make schematics`.
 
 ## Gate symbols
 
@@ -9,12 +9,13 @@ Each gate has one symbol per size, with its own sheet of kit devices beneath it.
 | Symbol | NMOS W (um) | PMOS W (um) | Used in |
 |---|---|---|---|
 | inv_0p42_0p84 | 0.42 | 0.84 | readout_amp |
-| inv_0p84_1p68 | 0.84 | 1.68 | readout_amp |
+| inv_0p84_1p68 | 0.84 | 1.68 | readout_amp, polarity |
 | inv_2_4 | 2 | 4 | readout_amp |
 | inv_0p65_1 | 0.65 | 1 | sampling_array |
 | inv_1_2 | 1 | 2 | sampling_array |
-| inv_0p42_1p26 | 0.42 | 1.26 | not yet placed |
-| nand2_0p84_0p84 | 0.84 | 0.84 | readout_amp |
+| inv_0p42_1p26 | 0.42 | 1.26 | delay_chain |
+| inv_1p5_3 | 1.5 | 3 | delay_chain |
+| nand2_0p84_0p84 | 0.84 | 0.84 | readout_amp, delay_chain |
 | nand2_0p65_1 | 0.65 | 1 | sampling_array |
 | nand2_0p42_0p42 | 0.42 | 0.42 | not yet placed |
 | nand3_0p84_0p84 | 0.84 | 0.84 | not yet placed |
@@ -32,6 +33,20 @@ The cell symbol holds the MIM capacitor, the write switch and the read switch, a
 
 The array with a smaller cell 16 is built by `scripts/small_cap.py`. It copies the cell subcircuit as sampling_cell_small, with the capacitor width scaled by 0.8, and points x_cell16 at the copy.
 
+## Delay chain
+
+The chain has three symbols of its own. Each has a sheet of kit devices beneath it and fixed sizes, for the same reason as the gates.
+
+| Symbol | Pins | Contents | Instances |
+|---|---|---|---|
+| chain_element | a, y, vbp, vdd, vss | the five-transistor starved element (MPS, MPI, MNI, MP2, MN2) | x_el1 to x_el16, x_el17 (dummy on wr16), x_el18 (dummy on ref) |
+| lead_element | a, y, vbp, vdd, vc, vss | the same five devices at four times the width, and MNW, the four write-switch gates on vc | x_lin (A_in path), x_lref (A_ref path) |
+| polarity | a, invert, y, vdd, vss | two inv_0p84_1p68, the held-on pass gate and the two steering gates | x_pin (invert on vss), x_pref (invert on vdd) |
+
+The elements are placed once each, in chain order along one row, with vbp, vdd and vss drawn as wires along the row. The starving diodes, the base mirror, the binary trim and the vctrl path are wired with wires as well. Labels only join the A_in row, the A_ref row, the bias network and the wire load.
+
+Every net of the generated sheet outside an element keeps its name, so `v(xchain.wr0)` in the lead_paths bench still works. The nets inside an element move into its instance. For example, x5 and s5 of the generated sheet are now x_el5.x and x_el5.s, and MPS5 is now x_el5.MPS.
+
 ## Equality with the generated sheets
 
 `make schematic-compare` netlists each drawn leaf and each generated sheet of commit 13d14fe, which it takes from git history into build/compare. It then checks the port list and its order, runs `netgen -batch lvs` with the kit's sky130A_setup.tcl, and compares every device parameter with `scripts/device_params.py`, because the kit's setup drops ad, as, pd, ps, nrd, nrs and nf before netgen compares. Run it by hand. It is not part of `make test`.
@@ -40,8 +55,10 @@ The array with a smaller cell 16 is built by `scripts/small_cap.py`. It copies t
 |---|---|---|---|
 | readout_amp | same | circuits match uniquely, no property errors | all 83 devices the same |
 | sampling_array | same | circuits match uniquely, no property errors | all 211 devices the same |
-| delay_chain | not drawn | not run | not run |
+| delay_chain | same | circuits match uniquely, no property errors | all 199 devices the same |
 | phase_detector | not drawn | not run | not run |
+
+The delay chain was compared with the generated sheet of commit 5b2a909, the last one that delay_chain.py wrote, by `bash scripts/schematic_compare.sh 5b2a909 delay_chain`. The sheet of commit 13d14fe that `make schematic-compare` takes predates the lead elements, so that target reports the delay chain as different.
 
 ## Testbench figures
 
