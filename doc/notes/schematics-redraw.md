@@ -73,6 +73,8 @@ Each bench was run once at tt with `signoff sim signoff/holdbank.toml BENCH --co
 | amp_loop | x_read (Hz) | 4.6176e+07 | 4.6173e+07 |
 | amp_loop | m_read (deg) | 89.371 | 89.372 |
 | bandwidth | input_bandwidth (MHz) | 942.677 | 942.677 |
-| skew | skew_rms_ps, no mismatch | 28.422 | not run |
+| skew | skew_rms_ps, no mismatch | 41.018 | 41.018 |
+| skew | period_ps, no mismatch | 1005.7 | 1005.7 |
+| skew | skew_rms_ps, 10 mismatch samples | 24.5 to 77.2 (sigma 18.7) | 24.8 to 65.6 (sigma 10.9) |
 
-The bandwidth bench gave every measure the same to the last digit. The amp_loop bench moved in the fifth digit of its read-phase figures only, because the drawn netlist lists the devices in another order and ngspice orders its matrix differently. The skew bench was run with `--samples 0`, so it gave the nominal figure and left the mismatch row out. It was run on the generated delay chain only, and the lock bench was not run.
+The bandwidth bench gave every measure the same to the last digit. The amp_loop bench moved in the fifth digit of its read-phase figures only, because the drawn netlist lists the devices in another order and ngspice orders its matrix differently. The skew bench was run with `signoff sim signoff/holdbank.toml skew --corner tt --schematic`, on the sheet of commit 5b2a909 and on the drawn delay chain, with the same netlists of the other leaves. Without mismatch, all 16 write-line instants agree to the last digit. The mismatch samples use the same seeds but differ one by one, because ngspice draws the mismatch of each device in the order in which it expands the netlist, and the drawn netlist is hierarchical, so every device gets another draw. Only their spread can be compared. The lock bench was not run.
