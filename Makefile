@@ -4,17 +4,11 @@ LEAVES := sampling_array readout_amp delay_chain phase_detector
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists schematics schematic-compare rtl test signoff capture clean lock-search small-cap crossed lead-mismatch layout layout-png
+.PHONY: all setup netlists schematic-compare rtl test signoff capture clean lock-search small-cap crossed lead-mismatch layout layout-png
 
 all: netlists rtl layout
 
 netlists: $(NETLISTS)
-
-# write the leaves that still come from a generator
-schematics: xschem/delay_chain.sch
-
-xschem/%.sch: xschem/%.py xschem/sheet.py
-	python3 $<
 
 # netlist each leaf with xschem
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
