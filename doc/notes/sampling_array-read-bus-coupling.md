@@ -13,6 +13,7 @@ The search for the cause first suspected the chain changes. A capture at tt on e
 | 12bb096 | steered element | schematic, bootstrapped M_in | -0.37% | 0.10 |
 | 65cef6e | steered element | extracted | -16.0% | 0.98 about the fit |
 | 1db86cf | steered element, wr16 buffer | extracted | -16.0% | 0.16 about the fit |
+| bb72f0f | steered element, lead elements, bounded pump, wr16 buffer | extracted | -16.0% | 0.10 about the fit |
 | d4afb05 | five-transistor element, lead elements, bounded pump | schematic | -0.99% | 1.54 |
 
 Waveforms of the 65cef6e capture against 12bb096 showed the same sampled voltages on the cells and the same bottom-plate charge before the first read. In the first read the output settled at 1.137 V in place of 1.222 V, with the selected bottom plate on the read bus at V_B in both, so charge had left the virtual ground during the read.
