@@ -72,7 +72,7 @@ lock-search small-cap: all
 CROSSED := ff_105_1v62,ss_m40_1v98,ss_m40_lowrc,ff_105_highrc,ss_105_1v62,tt_1v62,tt_1v98,tt_m40,tt_105
 crossed: all
 	@mkdir -p build/sweeps
-	signoff sim sweeps/crossed.toml bandwidth amp_loop skew readout lock --corner $(CROSSED) > build/sweeps/$@.txt 2>&1; \
+	signoff sim sweeps/crossed.toml bandwidth amp_loop skew pd_lone readout lock --corner $(CROSSED) > build/sweeps/$@.txt 2>&1; \
 	status=$$?; cat build/sweeps/$@.txt; exit $$status
 
 # draw the sampling array in Magic

@@ -111,12 +111,12 @@ The held samples sit above the input, because every write switch leaves the same
 |---|---|---|
 | sampling_array | xschem leaf `xschem/sampling_array.sch`, Magic layout `layout/sampling_array.tcl` | 16 cells of a 50 fF cap_mim_m3_1, a 7/0.15 um write switch and a 0.65/0.15 um read switch, one row at an 8 um pitch with a dummy at each end; M_in (native NMOS 20/0.5 with an LVT transmission gate, and a bootstrapped native NMOS 100/0.5 with a 1.25 pF boost capacitor); M_out; break-before-make of the two; 16 read-line AND gates; write line 16 buffered for the boost window |
 | readout_amp | xschem leaf `xschem/readout_amp.sch` | two-stage Miller OTA with an LVT PMOS input pair and a poly nulling resistor; reset switch with a charge-cancelling dummy; rst and rd_en non-overlap generator with RC delays; ptr_clk gate; master bias diode |
-| delay_chain | xschem leaf `xschem/delay_chain.sch`, written by `xschem/delay_chain.py` | polarity gates and wr_en gates with matched A_in and A_ref buffers; a lead element (four times an element, loaded by four write-switch gates at vc) in each path; 16 five-transistor starved elements and a dummy; 4-bit trim and vctrl bias generator |
-| phase_detector | xschem leaf `xschem/phase_detector.sch`, written by `xschem/phase_detector.py` | edge latches cleared by A_in, tap and ref both taken on their falling edges; early mutex; charge pump whose pulses end at the earlier of the normal reset and about 3 ns, with idle current steered into a dump follower of vctrl; pump capacitor shared onto C_s (four times C_p) only after a complete pair; restore and precharge switches |
+| delay_chain | xschem leaf `xschem/delay_chain.sch` | polarity gates and wr_en gates with matched A_in and A_ref buffers; a lead element (four times an element, loaded by four write-switch gates at vc) in each path; 16 five-transistor starved elements and a dummy; 4-bit trim and vctrl bias generator |
+| phase_detector | xschem leaf `xschem/phase_detector.sch` | edge latches cleared by A_in, tap and ref both taken on their falling edges; early mutex; charge pump whose pulses end at the earlier of the normal reset and about 3 ns, with idle current steered into a dump follower of vctrl; pump capacitor shared onto C_s (four times C_p) only after a complete pair; restore and precharge switches |
 | sequencer | SystemVerilog `rtl/sequencer.sv` | trim search, handover, lock count, read mode and pointer |
 | holdbank | SPICE `design/holdbank.spice` | the four leaves, and the sequencer in d_cosim with a sky130_fd_sc_hd buffer on each output (`design/sequencer.spice`) |
 
-The readout amplifier and the sampling array are drawn in xschem, with symbols for the sampling cell and each gate size, and their sheets are the sources. The delay chain and the phase detector are still written as grids by the Python scripts beside them (`xschem/NAME.py`, with `xschem/sheet.py`), which is an open item. `make` netlists every leaf with xschem into `build/xschem/` and draws the array with Magic into `build/layout/`. Design notes, one per design failure with its cause and fix, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
+Every leaf is drawn in xschem, with symbols for the sampling cell, the chain element, the lead element, the polarity gate, each gate size and each transmission gate, and the sheets are the sources. `make` netlists every leaf with xschem into `build/xschem/` and draws the array with Magic into `build/layout/`. Design notes, one per design failure with its cause and fix, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
 
 ## Benches
 
