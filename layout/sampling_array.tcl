@@ -186,6 +186,10 @@ set pitch 8.0
 set cells 16
 set yW 16.6
 set yR 16.6
+set gate_y 15.0
+set read_x 4.7
+set shunt_x 7.5
+set rd_n_x 6.2
 set vc_y 11.55
 set rbus_y 12.45
 set cap_y 25.4
@@ -198,45 +202,71 @@ set return_x -2.5
 
 # draw one column: sampling cell or shorted dummy
 proc column {xl dummy} {
-    global yW yR vc_y rbus_y cap_y top_y wr_x edge_y
+    global yW yR vc_y rbus_y cap_y top_y wr_x edge_y gate_y read_x shunt_x
     set xw [expr {$xl + 2.0}]
-    set xr [expr {$xl + 4.4}]
+    set xr [expr {$xl + $read_x}]
+    set xs [expr {$xl + $shunt_x}]
     set xc [expr {$xl + 4.2}]
     set wr [expr {$xl + $wr_x}]
+    set bottom_x [expr {$xr - 0.48}]
+    set rbus_x [expr {$xr + 0.48}]
 
-    # place the write switch, the read switch and the capacitor
+    # place the write switch, the read pair, the shunt and the capacitor
     device nfet_01v8 $xw $yW w 7 l 0.15 nf 1
-    device nfet_01v8 $xr $yR w 0.65 l 0.15 nf 1
+    device nfet_01v8 $xr $yR w 1.3 l 0.15 nf 2
+    device nfet_01v8 $xs $yR w 0.42 l 0.15 nf 1
     device cap_mim_m3_1 $xc $cap_y w 4.85 l 4.85
     rect metal3 [expr {$xc - 3.355}] [expr {$cap_y - 3.05}] [expr {$xc + 3.355}] [expr {$cap_y - 2.5}]
     hwire metal1 [expr {$yW - 3.775}] [expr {$xw - 0.15}] [expr {$xw + 0.15}]
-    hwire metal1 [expr {$yR + 0.6}] [expr {$xr - 0.15}] [expr {$xr + 0.15}]
+    hwire metal1 [expr {$yR + 0.485}] [expr {$xs - 0.15}] [expr {$xs + 0.15}]
 
     # take the write gate to its line
     vwire metal1 $xw [expr {$yW + 3.775}] [expr {$yW + 4.3}]
     hwire metal1 [expr {$yW + 4.3}] $wr $xw
     via via1 $wr [expr {$yW + 4.3}]
 
-    # join the bottom plate, the write drain and the read drain
-    via via1 [expr {$xw + 0.22}] $yR
-    via via1 [expr {$xr - 0.22}] $yR
-    hwire metal2 $yR [expr {$xw + 0.22}] [expr {$xr - 0.22}] 0.2
-    vwire metal2 [expr {$xl + 3.2}] $yR [expr {$cap_y - 2.85}] 0.2
+    # bar the two read gates and join the bars beside the read-bus strip
+    # The generator puts the gate contact of the left finger at the bottom and that of the
+    # right finger at the top, so the two bars must be joined outside the device.
+    set side_x [expr {$xr + 0.87}]
+    foreach side {-1 1} {
+        set y1 [expr {$yR + $side * 0.81}]
+        set y2 [expr {$yR + $side * 1.25}]
+        rect metal1 [expr {$bottom_x + 0.045}] [expr {min($y1, $y2)}] [expr {$side_x + 0.115}] [expr {max($y1, $y2)}]
+    }
+    vwire metal1 $side_x [expr {$yR - 1.03}] [expr {$yR + 1.03}]
+    vwire metal1 $xr [expr {$yR - 1.03}] $gate_y
+    via via1 $xr $gate_y
+    vwire metal1 $xs [expr {$yR - 0.485}] $gate_y
+    via via1 $xs $gate_y
+
+    # join the bottom plate and the write drain at the top of the pair
+    # The bottom-plate pad and the read-bus pad sit at opposite ends of the pair, with the
+    # middle strip between them. Side by side they couple about four times more.
+    set bottom_y [expr {$yR + 0.48}]
+    via via1 [expr {$xw + 0.22}] $bottom_y
+    via via1 $bottom_x $bottom_y
+    hwire metal2 $bottom_y [expr {$xw + 0.22}] $bottom_x 0.2
+    vwire metal2 [expr {$xl + 3.2}] $bottom_y [expr {$cap_y - 2.85}] 0.2
     via via2 [expr {$xl + 3.2}] [expr {$cap_y - 2.85}]
 
-    # bring the read gate down
-    vwire metal1 $xr [expr {$yR - 0.6}] [expr {$yR - 1.1}]
-    via via1 $xr [expr {$yR - 1.1}]
+    # join the middle node to the shunt drain
+    via via1 $xr $yR
+    via via1 [expr {$xs - 0.22}] $yR
+    hwire metal2 $yR $xr [expr {$xs - 0.22}] 0.2
 
-    # write source, read source and top plate
+    # write source, read-bus pad and top plate
+    set rbus_pad [expr {$yR - 0.48}]
     via via1 [expr {$xw - 0.22}] 14.0
-    via via1 [expr {$xr + 0.22}] $yR
+    via via1 $rbus_x $rbus_pad
     if {!$dummy} {
         vwire metal2 [expr {$xw - 0.22}] $vc_y 14.0 0.2
         via via1 [expr {$xw - 0.22}] $vc_y
-        hwire metal2 $yR [expr {$xr + 0.22}] [expr {$xr + 0.45}] 0.2
-        via via2 [expr {$xr + 0.45}] $yR
-        vwire metal3 [expr {$xr + 0.45}] $rbus_y $yR 0.3
+        vwire metal2 $rbus_x [expr {$yR - 1.05}] $rbus_pad 0.2
+        via via2 $rbus_x [expr {$yR - 1.05}]
+        vwire metal3 $rbus_x $rbus_y [expr {$yR - 1.05}] 0.3
+        hwire metal1 $yR [expr {$xs + 0.22}] [expr {$xs + 0.45}]
+        vwire metal1 [expr {$xs + 0.45}] $vc_y $yR
         rect metal4 [expr {$xc - 2.5}] [expr {$cap_y + 1.0}] [expr {$xc + 0.5}] $top_y
         vwire metal2 $wr [expr {$yW + 4.3}] $edge_y 0.2
         return
@@ -246,10 +276,11 @@ proc column {xl dummy} {
     vwire metal2 $wr 0.25 21.5 0.2
     via via1 $wr 0.25
     hwire metal2 14.0 $wr [expr {$xw - 0.22}] 0.2
-    hwire metal2 [expr {$yR - 1.1}] $wr $xr 0.2
-    vwire metal2 [expr {$xr + 0.22}] $yR 21.5 0.2
-    hwire metal2 21.5 $wr [expr {$xr + 0.22}] 0.2
-    vwire metal2 [expr {$xl + 3.2}] $yR 21.5 0.2
+    hwire metal2 $gate_y $wr $xs 0.2
+    via via1 [expr {$xs + 0.22}] $yR
+    hwire metal2 $yR [expr {$xs - 0.22}] [expr {$xs + 0.22}] 0.2
+    vwire metal2 $rbus_x $rbus_pad 21.5 0.2
+    hwire metal2 21.5 $wr $rbus_x 0.2
     rect metal4 [expr {$xc + 1.0}] [expr {$cap_y - 1.0}] [expr {$xc + 3.0}] [expr {$cap_y + 1.0}]
 }
 
@@ -270,10 +301,20 @@ for {set i 1} {$i <= $cells} {incr i} {
     via via2 $b $rd_en_y
     via via2 $y $link_y
     via via2 $ia $link_y
-    hwire metal3 $link_y $y $ia 0.3
+
+    # take rd_n up beside the rd line to the shunt gate
+    # It stays right of the rd line and away from the bottom-plate strap, so its falling edge at
+    # the start of a read puts no charge on the plate being read.
+    set riser [expr {$xl + $rd_n_x}]
+    via via2 $riser $link_y
+    hwire metal3 $link_y $y $riser 0.3
+    vwire metal2 $riser $link_y $gate_y 0.14
+    hwire metal2 $gate_y $riser [expr {$xl + $shunt_x}] 0.14
+
+    # take rd up to the read pair
     set rd_x($i) $iy
-    vwire metal2 $iy $pin_top [expr {$yR - 1.1}] 0.14
-    hwire metal2 [expr {$yR - 1.1}] [expr {$xl + 4.4}] $iy 0.14
+    vwire metal2 $iy $pin_top $gate_y 0.14
+    hwire metal2 $gate_y [expr {$xl + $read_x}] $iy 0.14
 }
 hwire metal3 $rd_en_y [expr {$pitch}] [expr {$x_end - $pitch}] 0.3
 

@@ -11,11 +11,11 @@ from waves import MeasureError, read_wrdata
 ARRAY = """** sch_path: sampling_array.sch
 **.subckt sampling_array vin vc aout
 *+ rbus
-x_cell15 top bottom15 wr15 rd15 vc rbus vss sampling_cell
-x_cell16 top bottom16 wr16 rd16 vc rbus vss sampling_cell
+x_cell15 top bottom15 wr15 rd15 rd15_n vc rbus vss sampling_cell
+x_cell16 top bottom16 wr16 rd16 rd16_n vc rbus vss sampling_cell
 **.ends
 
-.subckt sampling_cell top bottom wr rd vc rbus vss
+.subckt sampling_cell top bottom wr rd rd_n vc rbus vss
 XC top bottom sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 .ends
 """
@@ -25,9 +25,9 @@ def test_small_cap_shrinks_cell_16_alone():
     text = small_cap.shrink(ARRAY)
     assert ".subckt sampling_array_small vin vc aout" in text
     assert "+ rbus" in text
-    assert "x_cell16 top bottom16 wr16 rd16 vc rbus vss sampling_cell_small" in text
-    assert "x_cell15 top bottom15 wr15 rd15 vc rbus vss sampling_cell\n" in text
-    assert ".subckt sampling_cell_small top bottom wr rd vc rbus vss\nXC top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=5" in text
+    assert "x_cell16 top bottom16 wr16 rd16 rd16_n vc rbus vss sampling_cell_small" in text
+    assert "x_cell15 top bottom15 wr15 rd15 rd15_n vc rbus vss sampling_cell\n" in text
+    assert ".subckt sampling_cell_small top bottom wr rd rd_n vc rbus vss\nXC top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=5" in text
     assert "XC top bottom sky130_fd_pr__cap_mim_m3_1 W=5 L=5" in text
 
 

@@ -210,6 +210,22 @@ N 4700 20 4740 20 {lab=rd16}
 N 4860 -30 4920 -30 {lab=bottom16}
 N 4780 400 4840 400 {lab=rd16_n}
 N 4920 400 4960 400 {lab=rd16}
+N -100 40 -60 40 {lab=rd1_n}
+N 220 40 260 40 {lab=rd2_n}
+N 540 40 580 40 {lab=rd3_n}
+N 860 40 900 40 {lab=rd4_n}
+N 1180 40 1220 40 {lab=rd5_n}
+N 1500 40 1540 40 {lab=rd6_n}
+N 1820 40 1860 40 {lab=rd7_n}
+N 2140 40 2180 40 {lab=rd8_n}
+N 2460 40 2500 40 {lab=rd9_n}
+N 2780 40 2820 40 {lab=rd10_n}
+N 3100 40 3140 40 {lab=rd11_n}
+N 3420 40 3460 40 {lab=rd12_n}
+N 3740 40 3780 40 {lab=rd13_n}
+N 4060 40 4100 40 {lab=rd14_n}
+N 4380 40 4420 40 {lab=rd15_n}
+N 4700 40 4740 40 {lab=rd16_n}
 N 4660 390 4700 390 {lab=ptr16}
 N 4680 480 4680 410 {lab=rd_en}
 N 4680 410 4700 410 {lab=rd_en}
@@ -394,6 +410,22 @@ C {lab_pin.sym} 3740 20 0 0 {name=lc13 sig_type=std_logic lab=rd13}
 C {lab_pin.sym} 4060 20 0 0 {name=lc14 sig_type=std_logic lab=rd14}
 C {lab_pin.sym} 4380 20 0 0 {name=lc15 sig_type=std_logic lab=rd15}
 C {lab_pin.sym} 4700 20 0 0 {name=lc16 sig_type=std_logic lab=rd16}
+C {lab_pin.sym} -100 40 0 0 {name=lr1 sig_type=std_logic lab=rd1_n}
+C {lab_pin.sym} 220 40 0 0 {name=lr2 sig_type=std_logic lab=rd2_n}
+C {lab_pin.sym} 540 40 0 0 {name=lr3 sig_type=std_logic lab=rd3_n}
+C {lab_pin.sym} 860 40 0 0 {name=lr4 sig_type=std_logic lab=rd4_n}
+C {lab_pin.sym} 1180 40 0 0 {name=lr5 sig_type=std_logic lab=rd5_n}
+C {lab_pin.sym} 1500 40 0 0 {name=lr6 sig_type=std_logic lab=rd6_n}
+C {lab_pin.sym} 1820 40 0 0 {name=lr7 sig_type=std_logic lab=rd7_n}
+C {lab_pin.sym} 2140 40 0 0 {name=lr8 sig_type=std_logic lab=rd8_n}
+C {lab_pin.sym} 2460 40 0 0 {name=lr9 sig_type=std_logic lab=rd9_n}
+C {lab_pin.sym} 2780 40 0 0 {name=lr10 sig_type=std_logic lab=rd10_n}
+C {lab_pin.sym} 3100 40 0 0 {name=lr11 sig_type=std_logic lab=rd11_n}
+C {lab_pin.sym} 3420 40 0 0 {name=lr12 sig_type=std_logic lab=rd12_n}
+C {lab_pin.sym} 3740 40 0 0 {name=lr13 sig_type=std_logic lab=rd13_n}
+C {lab_pin.sym} 4060 40 0 0 {name=lr14 sig_type=std_logic lab=rd14_n}
+C {lab_pin.sym} 4380 40 0 0 {name=lr15 sig_type=std_logic lab=rd15_n}
+C {lab_pin.sym} 4700 40 0 0 {name=lr16 sig_type=std_logic lab=rd16_n}
 C {lab_pin.sym} 120 -30 0 1 {name=lb1 sig_type=std_logic lab=bottom1}
 C {lab_pin.sym} 440 -30 0 1 {name=lb2 sig_type=std_logic lab=bottom2}
 C {lab_pin.sym} 760 -30 0 1 {name=lb3 sig_type=std_logic lab=bottom3}
