@@ -165,13 +165,14 @@ reviewer who got only the specification, the plan and the changes. That reviewer
 hand and with short ngspice runs of single devices and lumped circuits. Its findings are rows V1 to
 V12.
 
-Fixes F2 to F6 were built (lead elements and a bounded pump, a steered chain element, the
-bootstrapped input switch with the ramp capture, and the drawn and extracted array with its own
-sign-off), but together they broke the capture bench at every corner: the top of the 50 MHz sine
-read about 16% low. The same capture with the bootstrapped switch alone and the first chain had met
-the function rows at tt. The cause was not found in time, so the design is the first cut again and
-the built fixes stay in the history (the merges of the input switch, the layout, the element and the
-chain) until each is brought back with a passing capture.
+Fixes F2, F4, F5 and F6 are built and in the design: the lead elements with their polarity
+gates, the bounded pump, the ramp capture of the held samples and the bootstrapped input switch,
+with the array drawn, extracted and signed off on its own. Fix F3, the steered chain element, was
+built and then taken out again, because a capture failure of the whole channel was blamed on its
+slow leading edge. The failure was the drawn array's read bus (row F10), and the steered element
+waits for a check of the boost window at ss_m40 before it comes back. The built fixes were once
+withdrawn together, and they came back after a capture at tt on each step of the history found the
+cause.
 
 .. list-table::
    :header-rows: 1
@@ -188,8 +189,7 @@ chain) until each is brought back with a passing capture.
      - blocks review of the circuit
      - The leaves are drawn in xschem with symbols for the cell and the gates, and each drawing is
        found equal to the sheet it replaced by netgen and a comparison of every device parameter.
-       The readout amplifier and the sampling array are drawn; the delay chain and the phase detector
-       are still generated.
+       All four leaves are drawn, and the grid writer has left the repository.
      - ``make schematic-compare`` (by hand); the note on the redrawn schematics
    * - F2
      - Element 1 is driven by a gate's 47 ps edge and the others by 490 ps write-line edges. At ff_105
@@ -203,7 +203,8 @@ chain) until each is brought back with a passing capture.
        11 mV and bows the intervals by 30.8 ps rms at tt without mismatch.
      - degrades sampling_skew, spends 0.4% of fs_locked
      - Keep the starving device's drain from swinging (a cascode, or a steered current), then size the
-       element's devices from a split of the random skew.
+       element's devices from a split of the random skew. The steered element gave 2.7 to 4.4 ps, but
+       it is not in the design at present, so the stretch row skew_systematic is missed.
      - ``skew`` without mismatch at every corner and with 10 samples at tt
    * - F4
      - A lone pump pulse moves vctrl by 4.0 mV (tt) to 6.4 mV (ff_105) with the share switch open, and
@@ -248,6 +249,16 @@ chain) until each is brought back with a passing capture.
      - The fixed-bias search check and the smaller-cell demonstration leave the CI benches and become
        ``make lock-search`` and ``make small-cap``.
      - the per-bench times that CI prints
+   * - F10
+     - The drawn array ran the read bus between the switches and the capacitors, so every
+       bottom-plate strap crossed it, 0.72 fF per cell. In a read the 15 unselected bottom plates
+       follow the output, and the coupling took charge from the virtual ground. The channel read a
+       50 MHz sine 16% small at every corner on the extracted array and within 1% on the schematic.
+     - blocks function (fitted amplitude off by more than 10%)
+     - The read bus runs below the switches (0.195 fF per cell, amplitude -5.7% at tt). The rest was
+       inside the read switch, so the read switch is a T whose middle node sits on V_C while the cell
+       is idle (rows R1 to R8): amplitude -2.3% at tt, phase margin 64.9 to 78.4 deg (commit 02bc043).
+     - ``capture`` on the extracted array; the note on the read bus coupling
    * - V1
      - Widening M_in brings R_in to 27 ohm but leaves cell 1's lag change near 33 ps at ss_m40,
        because M_in's own capacitance changes with level behind the 50 ohm source.
@@ -318,3 +329,57 @@ chain) until each is brought back with a passing capture.
      - conflict with the specification's words
      - The cascode alone is tried first, and any departure is stated in the design notes.
      - ``skew``
+
+Review of the read switch change
+--------------------------------
+
+The T read switch changes the sampling cell, so the changed plan was reviewed before it was built,
+by a reviewer who got only the specification and the plan. The reviewer ran short ngspice runs of
+the cell, the T and its gate drive with a behavioural amplifier, and no extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 14 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+   * - R1
+     - One nfet_01v8 0.65/0.15 with its source at V_B is about 20 kOhm at ss_m40, not 4 kOhm, so two
+       in series add a pole near 110 MHz to the read loop and cost it 7 to 10 degrees of margin.
+     - degrades phase_margin
+     - MR1 and MR2 are 1.3 um wide each, which keeps the path near the single switch.
+   * - R2
+     - Threshold mismatch of MR1, MR2 and MS adds charge injection that varies from cell to cell:
+       0.40 mV rms from the T against 0.31 mV for the single switch.
+     - no fault (offset_spread limit 1.5 mV)
+     - none; the pedestal bench samples it
+   * - R3
+     - A low bottom plate could turn MR1 on early and pull the middle node from V_C through MS. The
+       charge drawn from V_C was the same for a plate at 0.1 V and at 0.6 V at tt, ff cold and ss hot.
+     - no fault
+     - none
+   * - R4
+     - At the end of a read MS, MR2 and MR1 are on together for 24 to 45 ps, which pulls the summing
+       node toward V_C if V_C and V_B differ.
+     - minor
+     - The order is output sampled, rd_en falls, reset closes, and V_C and V_B are tied at the host.
+   * - R5
+     - Leakage of a low bottom plate through MR1 into the middle node at 105 C, at most 0.3 mV over
+       a readout, as for the single switch.
+     - no fault
+     - none
+   * - R6
+     - Tying the middle node to V_B would dump the coupling charge into the amplifier's reference.
+     - no fault in the plan
+     - The middle node goes to V_C.
+   * - R7
+     - With the two outer pads of the T side by side the coupling left is about 0.066 fF, a 1.9% gain
+       error, not 0.016 fF.
+     - minor
+     - The bottom-plate and read-bus pads sit at opposite ends of the device.
+   * - R8
+     - rd_n swings the full supply next to the floating bottom-plate strap, about 3.8 mV per 0.1 fF.
+     - minor
+     - rd_n runs beside rd, away from the bottom-plate strap, in every column alike.
