@@ -242,7 +242,7 @@ proc column {xl dummy} {
 
     # join the bottom plate and the write drain at the top of the pair
     # The bottom-plate pad and the read-bus pad sit at opposite ends of the pair, with the
-    # middle strip between them. Side by side they couple about four times more.
+    # middle strip between them. Side by side they would add about 0.05 fF of coupling.
     set bottom_y [expr {$yR + 0.48}]
     via via1 [expr {$xw + 0.22}] $bottom_y
     via via1 $bottom_x $bottom_y

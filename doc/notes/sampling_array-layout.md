@@ -20,7 +20,7 @@ The block is about 277 x 44 um. The 16 cells sit in one row at a pitch of 8 um, 
 | rd_en | metal3 | along the logic row |
 | vdd, vss | metal1 rails | along the logic row, the whole block |
 
-Each column contains, from the bottom: its NAND and inverter (the read-line gate) in the logic row, the write switch MW (7/0.15 um, one finger, so it keeps the low-leakage model bin) and the read switch MR side by side, and the 4.85 x 4.85 um cap_mim_m3_1 above them. The bottom plate is reached on metal2 through a strip of metal3 added below the plate.
+Each column contains, from the bottom: its NAND and inverter (the read-line gate) in the logic row, the write switch MW (7/0.15 um, one finger, so it keeps the low-leakage model bin), the read pair MR1 and MR2 (one two-finger device) and the shunt MS side by side, and the 4.85 x 4.85 um cap_mim_m3_1 above them. The read switch is described in the note on the sampling array read switch. The bottom plate is reached on metal2 through a strip of metal3 added below the plate.
 
 The buffer of write line 16 (x_wr16_n, 0.42/0.84 um, and x_wr16_buf, 0.65/1 um) sits at the right end of the logic row. The first inverter takes the free slot beside the read-line gate of cell 16, and the second sits under the right dummy, past its vss strap.
 

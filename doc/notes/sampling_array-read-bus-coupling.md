@@ -27,4 +27,4 @@ The read bus now runs on metal3 at y = 12.45 um, below the switches and above th
 | read bus between switches and capacitors | 0.72 fF | -16.0% |
 | read bus below the switches | 0.195 fF | -5.7% (residual 1.12 mV, `capture`, tt, commit b753116) |
 
-The rest is in the read switch, so a lower figure needs a different switch: a series pair whose middle node is held at V_C while the cell is not selected keeps both couplings on a quiet node. That cell is not built.
+The rest is in the read switch, so a lower figure needs a different switch. The cell now reads through a T switch whose middle node is held on vc while the cell is not selected, which leaves 0.036 fF from each bottom plate to the read bus (see the note on the sampling array read switch).

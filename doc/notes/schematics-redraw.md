@@ -33,7 +33,7 @@ Each leaf netlist carries the subcircuits of the gates it uses. A deck that incl
 
 ## Sampling cell
 
-The cell symbol holds the MIM capacitor, the write switch and the read switch, and it is placed sixteen times in a row, in the order of the layout. Its pins are top, bottom, wr, rd, vc, rbus and vss. The bottom plate is brought out as a pin, so the nets bottom1 to bottom16 and their 1 fF wire loads stay at the array level, and the testbenches still probe v(xdut.bottomN). The read lines rd1 to rd16 and the mode switch gates are array nets as before, so no bench probe had to change.
+The cell symbol holds the MIM capacitor, the write switch MW and the T read switch (MR1, MR2 and the shunt MS, see the note on the sampling array read switch), and it is placed sixteen times in a row, in the order of the layout. Its pins are top, bottom, wr, rd, rd_n, vc, rbus and vss. The bottom plate is brought out as a pin, so the nets bottom1 to bottom16 stay at the array level, and the testbenches still probe v(xdut.bottomN). The read lines rd1 to rd16, their complements rd1_n to rd16_n (the outputs of the read-line NAND gates) and the mode switch gates are array nets, so no bench probe had to change. The middle node of the T is the cell's own net m, which the extraction names x_cellN_m.
 
 The array with a smaller cell 16 is built by `scripts/small_cap.py`. It copies the cell subcircuit as sampling_cell_small, with the capacitor width scaled by 0.8, and points x_cell16 at the copy.
 
