@@ -12,7 +12,7 @@ The locked corners pair slow transistors with low supply and cold, and fast tran
 | tt_1v62, tt_1v98 | tt | 1.62 V, 1.98 V | 27 C | nominal |
 | tt_m40, tt_105 | tt | 1.8 V | -40 C, 105 C | nominal |
 
-## Results
+## Results on the first cut
 
 Every figure is from `signoff sim sweeps/crossed.toml bandwidth amp_loop skew readout lock` on commit 48dabb5, on the schematics of all four leaves. The ss_105_1v62 crossing was added after that run, from a case of the design review, and was run on the same circuit with bandwidth, amp_loop and skew only.
 
@@ -33,3 +33,29 @@ No block stopped working and no row was missed at any crossing, so no crossing i
 - ff_105_highrc gives 0.9815 GS/s, 0.15% inside the f_s row. It is the fast element 1 of the first cut, made worse by the high passives, which slow the vctrl converter and the elements (1.46 ns at code 2).
 - ff_105_1v62 locks at trim code 0, the slow end of the trim range, because the chain runs at 0.73 ns at code 2 there. The servo covered the rest, but the trim range has no code left at that end.
 - ss_105_1v62 gives the lowest input bandwidth of any corner or crossing, 601 MHz, because M_in's mobility falls with heat while its threshold gains little at 1.62 V.
+
+## Results after the repairs
+
+The crossings were run again on the repaired design: the lead elements, the bounded pump, the bootstrapped input switch and the drawn array with its read bus below the switches, simulated from its extracted layout. The figures are from `signoff sim sweeps/crossed.toml bandwidth skew pd_lone lock` on commit 99fac6a with the crossed configuration of commit 7e33e69. The T read switch came after this run, and it does not change these benches. The lock runs were stopped before they finished, so the lock bench was run again at the three crossings that the detector's static offset and the first cut point to (below). amp_loop and readout were not run at the crossings after the repairs.
+
+| Crossing | bw_mhz | Cell 1 lag change (ps) | skew_rms_ps, no mismatch | period_ps at code 2 | Detector gain (mV/ns) | Detector static offset (ps) |
+|---|---|---|---|---|---|---|
+| ff_105_1v62 | 1634.8 | 2.9 | 35.7 | 731.2 | 81.7 | -2.9 |
+| ss_m40_1v98 | 1586.2 | 6.2 | 34.3 | 1391.3 | 49.5 | 65.7 |
+| ss_m40_lowrc | 1642.2 | 6.0 | 26.0 | 1315.0 | 52.8 | -202.4 |
+| ff_105_highrc | 1464.0 | 3.4 | 56.1 | 1446.4 | 74.0 | 65.5 |
+| ss_105_1v62 | 1179.6 | 5.9 | 43.9 | 992.9 | 52.9 | -135.4 |
+| tt_1v62 | 1494.2 | 5.2 | 44.5 | 965.5 | 62.8 | -70.0 |
+| tt_1v98 | 1704.4 | 5.6 | 39.5 | 1182.5 | 67.0 | 61.1 |
+| tt_m40 | 1762.6 | 5.8 | 27.7 | 1157.8 | 59.9 | 42.0 |
+| tt_105 | 1529.6 | 4.5 | 51.6 | 994.5 | 67.6 | 45.7 |
+
+The bandwidth row holds with more than twice its limit everywhere, and the bootstrapped switch keeps cell 1's lag change under 7 ps at every crossing (the design target is 15 ps). The systematic skew misses the 5 ps stretch row at every crossing, as at the locked corners, because the five-transistor element is back in the chain.
+
+The detector's static offset is the figure to watch. It moves 16 T directly, and at ss_m40_lowrc it reaches -202 ps, 1.3% of 16 ns, against the 1% design target for f_s. ff_105_highrc was the closest crossing of the first cut (0.9815 GS/s).
+
+| Crossing | fs_ghz | lock_time_us | trim_code |
+|---|---|---|---|
+| ff_105_highrc | LOCK_HIGHRC | | |
+| ss_m40_lowrc | LOCK_LOWRC | | |
+| ff_105_1v62 | LOCK_1V62 | | |
