@@ -56,7 +56,7 @@ Every figure below is on the extracted array, with the readout amplifier, the de
 | amp_loop phase_margin_deg, worst | 64.9 (ff_105) | 64.9 (ff_105) | `signoff sim signoff/holdbank.toml amp_loop --corner tt,ss_m40,ff_105,sf_m40,fs_105` |
 | readout settle_ns, ss_m40 | | 33.17 | `signoff sim signoff/holdbank.toml readout --corner ss_m40` |
 
-The fitted amplitude error fell by 3.4 points, while the extracted coupling alone predicts about 4.2 points (5.2% down to 0.95%). The remaining 0.9% is not explained by the couplings in the table above.
+The same bench with `--schematic` on commit 02bc043 gives a fitted amplitude error of -1.01% and a fit residual of 1.52 mV, close to the single switch on its schematic (-0.99%, 1.54 mV, commit d4afb05). The layout therefore still costs 1.3% of gain, of which the remaining 0.036 fF from each bottom plate to rbus accounts for about 0.95%. The rest is not explained by the couplings in the table above.
 
 The amplifier's phase margin at each corner is given below. At every corner the lowest figure is that of the reset loop, and the read loop keeps at least 83 degrees.
 
