@@ -103,6 +103,8 @@ The `bandwidth` bench ran on the extracted netlist at the five corners in the si
 | sf_m40 | 2269.4 | 2482.8, 2408.0, 2269.4 | 65.9, 67.7, 71.5 | 5.7 | 6.8, 7.2, 7.8 |
 | fs_105 | 1293.2 | 1324.2, 1301.8, 1293.2 | 122.7, 125.3, 126.1 | 3.4 | 16.0, 17.8, 18.6 |
 
+These figures are from the first drawn array, with aout and rbus held by ideal 0.6 V sources in the bench. With the readout amplifier holding them (and 2 pF on aout), the read bus below the switches and the T read switch, the same bench gave 1639.4 MHz at tt, 1305.5 at ss_m40, 1820.9 at ff_105, 2061.0 at sf_m40 and 1191.6 at fs_105 (`signoff run signoff/sampling_array.toml`, commit 02bc043).
+
 Cell 16 is within 1 MHz and 0.12 ps of cell 1 at every corner and level, and the lowest bandwidth is at 1.2 V at every corner. With wr16 itself returned along the row, tt gave 1792.1 MHz and ss_m40 1425.3 MHz. The top bus has since lost the 5.9 fF it had to that line, so the bandwidth rose slightly.
 
 ## Failures met on the way
