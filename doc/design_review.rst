@@ -259,6 +259,22 @@ cause.
        inside the read switch, so the read switch is a T whose middle node sits on V_C while the cell
        is idle (rows R1 to R8): amplitude -2.3% at tt, phase margin 64.9 to 78.4 deg (commit 02bc043).
      - ``capture`` on the extracted array; the note on the read bus coupling
+   * - F11
+     - At the crossing ff, 1.62 V, 105 C the trim search ends at code 0 with the chain at 1.173 GS/s,
+       and the error is longer than the pump's pulse bound. A pair whose first pulse timed out is
+       never shared, so vctrl does not move and the channel never locks.
+     - blocks fs_locked at that crossing
+     - Not built. A timed-out pair must still move vctrl by a bounded step in the right direction.
+       The crossing is listed in signoff/pending.
+     - ``lock`` at ff_105_1v62 of ``sweeps/crossed.toml``; the note on crossed corners
+   * - F12
+     - Each bottom plate couples 0.145 fF to the next column's write line, whose fall kicks it after
+       its own sample. The dummy column's line is tied off, so cell 16 read 5 to 7 mV away from the
+       other cells, and offset_spread came out 1.66 to 1.92 mV against 1.5 mV at tt under mismatch.
+     - blocks offset_spread
+     - The buffered copy of write line 16 runs beside cell 16 in the dummy column, 0.132 fF to its
+       plate.
+     - ``pedestal``; the note on the cell 16 offset
    * - V1
      - Widening M_in brings R_in to 27 ohm but leaves cell 1's lag change near 33 ps at ss_m40,
        because M_in's own capacitance changes with level behind the 50 ohm source.

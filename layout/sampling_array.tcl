@@ -349,6 +349,19 @@ vwire metal2 $buffer_in $pin_top $drop_y 0.14
 stack $buffer_out $return_y 2 4
 hwire metal4 $return_y $return_x $buffer_out 0.3
 
+# run the buffered copy beside cell 16 as the next write line
+# Each bottom plate couples to the write line of the next column, whose fall kicks it after
+# its own sample. The dummy column's line is tied off, so cell 16 alone missed that kick.
+# The copy climbs past the right edge, clear of the dummy capacitor's plate on vss.
+set copy_x [expr {($cells + 1) * $pitch + $wr_x}]
+set copy_y [expr {$edge_y + 0.5}]
+set climb_x [expr {$x_end + 0.5}]
+vwire metal2 $copy_x 22.1 $copy_y 0.2
+stack $copy_x $copy_y 2 4
+hwire metal4 $return_y $buffer_out $climb_x 0.3
+vwire metal4 $climb_x $return_y $copy_y 0.3
+hwire metal4 $copy_y $copy_x $climb_x 0.3
+
 # write line ports at the top edge
 for {set i 1} {$i <= $cells} {incr i} {
     port_label wr$i metal2 [expr {$i * $pitch + $wr_x}] [expr {$edge_y - 0.2}]

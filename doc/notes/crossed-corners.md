@@ -36,7 +36,7 @@ No block stopped working and no row was missed at any crossing, so no crossing i
 
 ## Results after the repairs
 
-The crossings were run again on the repaired design: the lead elements, the bounded pump, the bootstrapped input switch and the drawn array with its read bus below the switches, simulated from its extracted layout. The figures are from `signoff sim sweeps/crossed.toml bandwidth skew pd_lone lock` on commit 99fac6a with the crossed configuration of commit 7e33e69. The T read switch came after this run, and it does not change these benches. The lock runs were stopped before they finished, so the lock bench was run again at the three crossings that the detector's static offset and the first cut point to (below). amp_loop and readout were not run at the crossings after the repairs.
+The crossings were run again on the repaired design: the lead elements, the bounded pump, the bootstrapped input switch and the drawn array with its read bus below the switches, simulated from its extracted layout. The figures are from `signoff sim sweeps/crossed.toml bandwidth skew pd_lone lock` on commit 99fac6a with the crossed configuration of commit 7e33e69. The T read switch came after this run, and it does not change these benches. The lock runs of that sweep were stopped before they finished, to leave the machine to the sign-off run. The lock bench was then run alone at the three crossings that the detector's static offset and the first cut point to, and amp_loop at every crossing, on commit 306488a, which has the T read switch (`signoff sim sweeps/crossed.toml lock --corner CROSSING` and `... amp_loop`). The lock bench was not run after the repairs at the other six crossings, and readout not at any.
 
 | Crossing | bw_mhz | Cell 1 lag change (ps) | skew_rms_ps, no mismatch | period_ps at code 2 | Detector gain (mV/ns) | Detector static offset (ps) |
 |---|---|---|---|---|---|---|
@@ -54,8 +54,12 @@ The bandwidth row holds with more than twice its limit everywhere, and the boots
 
 The detector's static offset is the figure to watch. It moves 16 T directly, and at ss_m40_lowrc it reaches -202 ps, 1.3% of 16 ns, against the 1% design target for f_s. ff_105_highrc was the closest crossing of the first cut (0.9815 GS/s).
 
-| Crossing | fs_ghz | lock_time_us | trim_code |
-|---|---|---|---|
-| ff_105_highrc | LOCK_HIGHRC | | |
-| ss_m40_lowrc | LOCK_LOWRC | | |
-| ff_105_1v62 | LOCK_1V62 | | |
+amp_loop gave a phase margin of 64.3 deg at ff_105_1v62, 71.1 at ss_m40_1v98, 64.2 at ss_m40_lowrc, 78.7 at ff_105_highrc, 75.8 at ss_105_1v62, 71.8 at tt_1v62, 72.0 at tt_1v98, 71.5 at tt_m40 and 71.0 at tt_105, every time in the reset loop. The row needs 60 deg, and the 65 deg design target is missed at ff_105_1v62 and ss_m40_lowrc, as at ff_105.
+
+| Crossing | fs_ghz, worst | fs_locked_ghz | lock_time_us | trim_code | lock_error_ps |
+|---|---|---|---|---|---|
+| ff_105_highrc | 1.0039 | 1.0017 | 1.045 | 7 | -56.1 |
+| ss_m40_lowrc | 0.9927 | 0.9933 | 1.045 | 11 | 154.6 |
+| ff_105_1v62 | 1.173, no lock | 1.173 | none | 0 | |
+
+ff_105_1v62 fails. The trim search ends at code 0, the slow end of its range, where the chain still runs at 1.173 GS/s, so tap falls about 2.4 ns before ref. The first cut covered that with the servo (1.0135 GS/s at code 0). The bounded pump does not: each latch's pulse ends about 3 ns after it starts, and a pair whose first pulse timed out is never shared onto C_s, so with the error near the bound and the lead-path offset on top, no pair reaches vctrl. It stays at 0.597 V for the 20 pairs after the handover, and f_s never settles. The crossing is listed in `signoff/pending`. The fix is at the cause in the detector: a pair whose first pulse timed out must still move vctrl by a bounded step in the right direction, so the servo has no dead zone beyond the bound. A trim range that reaches this crossing (a lower base current) would hide the dead zone without removing it.
