@@ -16,29 +16,36 @@ Holdbank is a 16-cell switched-capacitor waveform memory for SKY130. It records 
 
 ## Results
 
-Every figure below is from a `make test` run on a clean clone (commit 48704d9, all five corners, 10 fixed-seed mismatch samples at tt), simulated from the schematics. No block is drawn yet, so no figure comes from an extracted layout, and the model that the specification asks for is not built yet.
+The figures below are from the sign-off run of `make test` on a clean clone of commit 306488a (five corners, 10 fixed-seed mismatch samples at tt). The sampling array is simulated from its extracted layout, and the readout amplifier, the delay chain and the phase detector from their schematics. That run ended in SIGNOFF FAIL, because the offset spread missed its row: cell 16 read about 6.7 mV away from the other cells. The cause was in the array layout (see the note on the cell 16 offset), and commit d099cea mends it. The offset row below is from the pedestal bench on that commit. The whole sign-off has not been run again on it. The model that the specification asks for is not built yet.
 
-| Row | Limit | Worst | Where | Range over corners or samples |
-|---|---|---|---|---|
-| Locked f_s, 15/(t16 - t1) | 0.98 to 1.02 GS/s | 0.9804 GS/s | ff_105 | 0.980 to 1.006 |
-| Trim search plus lock from enable | at most 1.5 us | 1.045 us | ss_m40 | 1.045 at every corner |
-| Input bandwidth from 50 ohm, worst cell and level | at least 500 MHz | 641 MHz | fs_105, 1.2 V | 641 to 1436 |
-| Offset spread, pedestal removed | at most 1.5 mV rms | 0.60 mV | tt sample 4 | 0.37 to 0.60 |
-| Gain spread | at most 0.2% rms | 0.025% | sf_m40 | 0.005 to 0.025 |
-| Nonlinearity | at most 0.3% FS | 0.036% | sf_m40 | 0.009 to 0.036 |
-| Readout settling to 0.5 mV after a 20 ns reset, 2 pF | at most 70 ns | 35.6 ns | ss_m40 | 29.1 to 35.6 |
-| Amplifier phase margin, reset and read | at least 60 deg | 64.9 deg | ff_105 | 64.9 to 78.4 |
-| Supply power, worst mode | at most 1.5 mW at tt | 0.90 mW | tt (capture) | 0.76 to 1.19 over corners |
-| Function at tt, sine-fit residual | at most 3 mV | 0.86 mV | tt | |
-| Function at every corner, sine-fit residual | at most 6 mV | 1.74 mV | ff_105 | 0.48 to 1.74 |
-| Sampling skew under mismatch (stretch) | at most 10 ps | 40.2 ps, missed | tt sample 2 | 19.0 to 40.2 |
-| Model agreement, SNDR (stretch), logic bench, reset test, flow | | not built yet | | |
+| Row | Limit | Worst | Margin | Where | Range over corners or samples | Run |
+|---|---|---|---|---|---|---|
+| Locked f_s, 15/(t16 - t1), worst of locked, after a dropped or early A_ref and after a 4 us gap | 0.98 to 1.02 GS/s | 0.9917 GS/s | 1.2% of f_s | ss_m40 | 0.9917 to 1.0049 | sign-off run of 306488a |
+| Trim search plus lock from enable | at most 1.5 us | 1.045 us | 0.45 us | every corner | 1.045 | sign-off run of 306488a |
+| Input bandwidth from 50 ohm, worst cell and level | at least 500 MHz | 1192 MHz | 692 MHz | fs_105 | 1192 to 2061 | sign-off run of 306488a |
+| Offset spread, pedestal removed | at most 1.5 mV rms | 0.95 mV | 0.55 mV | tt sample 3 | 0.65 to 0.95 | `pedestal`, 10 samples at tt, d099cea |
+| Offset spread, before the cell 16 repair | at most 1.5 mV rms | 1.92 mV, missed | -0.42 mV | tt sample 3 | 1.66 to 1.92 | sign-off run of 306488a |
+| Gain spread | at most 0.2% rms | 0.018% | 0.18% | sf_m40 | 0.005 to 0.018 | sign-off run of 306488a |
+| Nonlinearity | at most 0.3% FS | 0.030% | 0.27% | sf_m40 | 0.008 to 0.030 | sign-off run of 306488a |
+| Readout settling to 0.5 mV after a 20 ns reset, 2 pF | at most 70 ns | 33.9 ns | 36 ns | fs_105 | 24.5 to 33.9 | sign-off run of 306488a |
+| Amplifier phase margin, reset and read | at least 60 deg | 64.9 deg | 4.9 deg | ff_105 | 64.9 to 78.4 | sign-off run of 306488a |
+| Supply power, worst mode | at most 1.5 mW at tt | 1.03 mW | 0.47 mW | tt (capture) | | sign-off run of 306488a |
+| Function at tt, sine-fit residual | at most 3 mV | 1.12 mV | 1.88 mV | tt | | sign-off run of 306488a |
+| Function at every corner, sine-fit residual | at most 6 mV | FW mV | FW_MARGIN mV | FW_WHERE | FW_RANGE | sign-off run of 306488a |
+| Held-sample rate over write-line rate (own row) | 0.99 to 1.01 | 0.9968 | 0.68% | fs_105 | 0.9968 to 0.9991 | sign-off run of 306488a |
+| Systematic skew, no mismatch (own stretch row) | at most 5 ps | SKS ps, missed | | SKS_WHERE | SKS_RANGE | sign-off run of 306488a |
+| Sampling skew under mismatch (stretch) | at most 10 ps | SKM ps, missed | | SKM_WHERE | SKM_RANGE | sign-off run of 306488a |
+| Model agreement, SNDR (stretch), logic bench, reset test, flow | | not built yet | | | | |
 
-The power figure leaves out the sequencer's flip-flops, which run as RTL in Icarus, and keeps their kit output buffers. In the same capture runs every corner gave 16 read pulses, a gap of at least 1.40 ns between the fall of rst and the rise of any read line (ff_105), a fitted amplitude within 1.0% and a fitted phase within 0.16 rad of the written sine. In the transfer runs the cell whose capacitor is 20% smaller changed its gain by 0.05% to 0.08%, so the gain does not follow the cell's capacitor. Cell 1 and cells 2 to 16 have the same gain within 0.05% at every corner (tt: 0.9966 and 0.9965).
+Every row above is on the extracted array. The power figure leaves out the sequencer's flip-flops, which run as RTL in Icarus, and keeps their kit output buffers. In the capture runs every corner gave 16 read pulses, and the fitted amplitude was AMP_RANGE of the written sine: the read gain is about 0.984 (transfer, tt), 1.6% under one, because the unselected bottom plates still couple a little to the read bus (see the notes on the read bus coupling and on the read switch). Cell 1 and cells 2 to 16 have the same gain within 0.02% at every corner. The held samples run at 0.9968 to 0.9991 of the write-line rate, so the rate of the user's samples is within 1% of 1 GS/s at every corner (worst 0.9909 GS/s at ss_m40).
+
+The design targets of the review of the first cut are met, except two. The phase margin is 64.9 deg at ff_105 against a 65 deg target, and the systematic skew misses its 5 ps stretch row, because the steered chain element that met it is not in the design. The f_s of write lines and held samples is within 1% at every locked corner, the bandwidth is 1305 MHz at ss_m40 (600 MHz target), settling is at most 33.9 ns (50 ns target), and the power at tt is 1.03 mW (1.2 mW target).
+
+The crossed corners are in the note on crossed corners. The lock fails at ff, 1.62 V and 105 C, where the trim range ends with the chain 17% fast and the bounded pump discards every pair, so that crossing is listed in `signoff/pending`.
 
 ![50 MHz capture at tt](doc/capture.png)
 
-The plot shows the 16 read values of the tt capture of that run over the input at vin. The read values sit about 45 mV above the input, which is the common pedestal.
+The plot shows the 16 read values of the tt capture of the sign-off run of commit 306488a over the input at vin. The read values sit about 45 mV below the input, which is the common pedestal of the extracted array (-47.7 mV in the pedestal bench at tt without mismatch, commit d099cea).
 
 ### Plan budgets that are missed
 
@@ -90,10 +97,10 @@ Longer runs are make targets kept out of CI, and their results are recorded in `
 | a_in | input | logic, 4 ns high | its falling edge starts the burst |
 | a_ref | input | logic, 4 ns high | rises 16 ns after the falling edge of a_in; 20 MHz pairs while calibrating |
 | rd_clk | input | logic, 20 ns high | 10 MHz, 17 pulses per readout |
-| out | output | 0.6 to 1.3 V | held samples, 2 pF load |
+| out | output | 0.55 to 1.2 V | held samples, 2 pF load |
 | lock_done | output | logic | high once the trim search and 16 servo pairs are done |
 
-The held samples sit above the input, because every write switch leaves the same charge on its cell when it opens. The `pedestal` bench of the sign-off run above gave 34 to 57 mV over its ten mismatch samples at tt, and the array's `droop` bench gave 51 to 79 mV over the corners (schematic, see the note on the sampling array reference level). This pedestal is common to all cells and is removed with the offset. A 1.2 V input therefore reads near 1.27 V at out (1.273 V in the `readout` bench at tt, schematic).
+The held samples sit below the input, because every write switch and the coupling of each bottom plate to its own and the next write line leave the same charge on its cell when it opens. On the extracted array the `pedestal` bench gave -47.7 mV at tt without mismatch (commit d099cea), and the `capture` reads sit about 45 mV below the input. On the schematic, with the single read switch, the same bench gave +45.4 mV (commit 100a717), so most of the pedestal comes from the coupling in the layout. The pedestal is common to all cells and is removed with the offset. A 1.2 V input therefore reads near 1.14 V at out, with the read gain of about 0.984.
 
 ## Operation
 
@@ -135,4 +142,6 @@ Every bench is a plain ngspice deck in `benches/`, listed in the fragments `benc
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its best figure, and every part of the specification that is not built yet: the behavioural model, the sequencer's logic bench, reset test and OpenROAD flow, the array's layout, and the faults that go with them. CI prints it after every sign-off run.
+`signoff/pending` lists every row that is not met, with its best figure, and every part of the specification that is not built yet: the behavioural model, the sequencer's logic bench, reset test and OpenROAD flow, and the faults that go with them. It also lists the crossing ff, 1.62 V, 105 C, where the channel does not lock, the two skew stretch rows, and the bandwidth row of the drawn array's own sign-off, whose bench holds the array with the readout amplifier's schematic. CI prints it after every sign-off run.
+
+Two items are open outside that list. The whole CI takes far more than the 150 minutes of single-thread simulation time that a 2-core CI machine allows (see Benches), and the whole sign-off has not been run on commit d099cea, which mends the offset spread.

@@ -16,9 +16,9 @@ The buffered copy of write line 16 (wr16_buf, which also ends the boost window) 
 | cell 15 (to wr16) | 0.181 fF | 0.181 fF |
 | cell 16 | none | 0.132 fF (to wr16_buf) |
 
-With the fix, the `pedestal` bench at tt without mismatch gave cell 16 at -50.13 mV against -47.22 to -47.74 mV for cells 1 to 14, and an offset_spread of 0.68 mV (`signoff sim signoff/holdbank.toml pedestal --corner tt --samples 0`, extracted). What is left on cell 16 comes from its own write line, which couples 0.50 fF to its plate against 0.42 fF for the others, because write line 16 also drops to the buffer beside it. The ten mismatch samples are given below.
+With the fix, the `pedestal` bench at tt without mismatch gave cell 16 at -50.13 mV against -47.22 to -47.74 mV for cells 1 to 14, and an offset_spread of 0.68 mV (`signoff sim signoff/holdbank.toml pedestal --corner tt --samples 0`, extracted, commit d099cea). What is left on cell 16 comes from its own write line, which couples 0.50 fF to its plate against 0.42 fF for the others, because write line 16 also drops to the buffer beside it. The ten mismatch samples are given below.
 
 | Run | offset_spread_mv over ten samples at tt |
 |---|---|
 | sign-off run, commit 306488a | 1.66 to 1.92 |
-| after the fix | SAMPLES |
+| after the fix, commit d099cea (`signoff sim signoff/holdbank.toml pedestal --corner tt`) | 0.65 to 0.95 |
