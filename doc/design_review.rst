@@ -247,7 +247,9 @@ cause.
        120 minutes.
      - blocks landing on a 2-core machine
      - The fixed-bias search check and the smaller-cell demonstration leave the CI benches and become
-       ``make lock-search`` and ``make small-cap``.
+       ``make lock-search`` and ``make small-cap``. Not enough: the sign-off run of commit 306488a
+       printed 567 minutes, with eight runs at a time on a machine that ran each far slower than
+       before (the note on CI time). Open.
      - the per-bench times that CI prints
    * - F10
      - The drawn array ran the read bus between the switches and the capacitors, so every

@@ -36,7 +36,7 @@ def main(folder, target):
     axes.plot((instants - t1) * 1e9 + 1, values, "o", color="C0", label="out 75 ns after each rd_clk fall (with the common pedestal)")
     axes.set_xlabel("cell (sampling instant, ns after the first)")
     axes.set_ylabel("V")
-    axes.set_title(f"50 MHz capture, whole channel, {run.name}, schematic")
+    axes.set_title(f"50 MHz capture, whole channel, {run.name}")
     axes.legend(fontsize=8, loc="lower left")
     axes.grid(alpha=0.3)
     figure.tight_layout()

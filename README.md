@@ -31,13 +31,13 @@ The figures below are from the sign-off run of `make test` on a clean clone of c
 | Amplifier phase margin, reset and read | at least 60 deg | 64.9 deg | 4.9 deg | ff_105 | 64.9 to 78.4 | sign-off run of 306488a |
 | Supply power, worst mode | at most 1.5 mW at tt | 1.03 mW | 0.47 mW | tt (capture) | | sign-off run of 306488a |
 | Function at tt, sine-fit residual | at most 3 mV | 1.12 mV | 1.88 mV | tt | | sign-off run of 306488a |
-| Function at every corner, sine-fit residual | at most 6 mV | FW mV | FW_MARGIN mV | FW_WHERE | FW_RANGE | sign-off run of 306488a |
+| Function at every corner, sine-fit residual | at most 6 mV | 1.52 mV | 4.48 mV | fs_105 | 0.50 to 1.52 | sign-off run of 306488a |
 | Held-sample rate over write-line rate (own row) | 0.99 to 1.01 | 0.9968 | 0.68% | fs_105 | 0.9968 to 0.9991 | sign-off run of 306488a |
-| Systematic skew, no mismatch (own stretch row) | at most 5 ps | SKS ps, missed | | SKS_WHERE | SKS_RANGE | sign-off run of 306488a |
-| Sampling skew under mismatch (stretch) | at most 10 ps | SKM ps, missed | | SKM_WHERE | SKM_RANGE | sign-off run of 306488a |
+| Systematic skew, no mismatch (own stretch row) | at most 5 ps | 51.4 ps, missed | | fs_105 | 31.1 to 51.4 | sign-off run of 306488a |
+| Sampling skew under mismatch (stretch) | at most 10 ps | 66.6 ps, missed | | tt sample 7 | 23.0 to 66.6 | sign-off run of 306488a |
 | Model agreement, SNDR (stretch), logic bench, reset test, flow | | not built yet | | | | |
 
-Every row above is on the extracted array. The power figure leaves out the sequencer's flip-flops, which run as RTL in Icarus, and keeps their kit output buffers. In the capture runs every corner gave 16 read pulses, and the fitted amplitude was AMP_RANGE of the written sine: the read gain is about 0.984 (transfer, tt), 1.6% under one, because the unselected bottom plates still couple a little to the read bus (see the notes on the read bus coupling and on the read switch). Cell 1 and cells 2 to 16 have the same gain within 0.02% at every corner. The held samples run at 0.9968 to 0.9991 of the write-line rate, so the rate of the user's samples is within 1% of 1 GS/s at every corner (worst 0.9909 GS/s at ss_m40).
+Every row above is on the extracted array. The power figure leaves out the sequencer's flip-flops, which run as RTL in Icarus, and keeps their kit output buffers. In the capture runs every corner gave 16 read pulses, and the fitted amplitude was 1.9% to 2.5% under that of the written sine: the read gain is about 0.984 (transfer, tt), 1.6% under one, because the unselected bottom plates still couple a little to the read bus (see the notes on the read bus coupling and on the read switch). Cell 1 and cells 2 to 16 have the same gain within 0.02% at every corner. The held samples run at 0.9968 to 0.9991 of the write-line rate, so the rate of the user's samples is within 1% of 1 GS/s at every corner (worst 0.9909 GS/s at ss_m40).
 
 The design targets of the review of the first cut are met, except two. The phase margin is 64.9 deg at ff_105 against a 65 deg target, and the systematic skew misses its 5 ps stretch row, because the steered chain element that met it is not in the design. The f_s of write lines and held samples is within 1% at every locked corner, the bandwidth is 1305 MHz at ss_m40 (600 MHz target), settling is at most 33.9 ns (50 ns target), and the power at tt is 1.03 mW (1.2 mW target).
 
@@ -83,7 +83,7 @@ Longer runs are make targets kept out of CI, and their results are recorded in `
 | `make schematic-compare` | netgen and a parameter check of each drawn leaf against the generated sheet it replaced |
 | `make layout-png` | the PNG of the array layout in `doc/` |
 
-`make test` took about 28 minutes on 8 cores in that run, and its benches took 200 minutes of single-thread ngspice time (lock 69, transfer 57, capture 34, readout 16, pedestal 14, skew 9). While you design, run one bench at one corner, for example `signoff sim signoff/holdbank.toml readout --corner tt -D worker=NAME`, which keeps its runs in `build/signoff/holdbank-NAME.sim.readout`.
+`make test` on commit 306488a took 84 minutes on 8 cores, and CI printed 567 minutes of ngspice time, the sum of the wall times of its runs with eight runs at a time (capture 135, lock 159, transfer 96, pedestal 57, skew 50, readout 41, bandwidth 27 in both configurations, amp_loop 3). That is far over the 150 minutes that a 2-core CI machine allows, and it is open (see the note on CI time). While you design, run one bench at one corner, for example `signoff sim signoff/holdbank.toml readout --corner tt -D worker=NAME`, which keeps its runs in `build/signoff/holdbank-NAME.sim.readout`.
 
 ## Pins
 
