@@ -21,8 +21,7 @@ The same machine ran much slower per run than in the sign-off run of commit 4870
 
 ## Open
 
-The figure is over the limit, and no bench has been shortened yet. These are the cuts that keep every row's corners and samples:
+The figure is over the limit. Beyond the two demonstrations that left CI for make targets (the fixed-bias search and the smaller cell), no bench has been shortened. The capture bench must keep its lock from enable, which its rows name. These are cuts that keep every row's corners and samples and have not been tried:
 
-- The capture bench runs the whole trim search and lock (1.05 us) before its burst. Its burst and reads need only a locked chain.
 - The lock bench spends 4 us in an idle gap at a 1 ns step to show the droop after a gap.
 - The transfer bench captures five DC levels and a ramp, each with 17 reads at the readout rate of 10 MHz.
