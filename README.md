@@ -116,7 +116,7 @@ The held samples sit below the input, because every write switch and the couplin
 
 | Block | View | Contents |
 |---|---|---|
-| sampling_array | xschem leaf `xschem/sampling_array.sch`, Magic layout `layout/sampling_array.tcl` | 16 cells of a 50 fF cap_mim_m3_1, a 7/0.15 um write switch and a 0.65/0.15 um read switch, one row at an 8 um pitch with a dummy at each end; M_in (native NMOS 20/0.5 with an LVT transmission gate, and a bootstrapped native NMOS 100/0.5 with a 1.25 pF boost capacitor); M_out; break-before-make of the two; 16 read-line AND gates; write line 16 buffered for the boost window |
+| sampling_array | xschem leaf `xschem/sampling_array.sch`, Magic layout `layout/sampling_array.tcl` | 16 cells of a 50 fF cap_mim_m3_1, a 7/0.15 um write switch and a T read switch (two 1.3/0.15 um in series, the middle node held on vc by a 0.42/0.15 um shunt while the cell is idle), one row at an 8 um pitch with a dummy at each end, the read bus below the switches; M_in (native NMOS 20/0.5 with an LVT transmission gate, and a bootstrapped native NMOS 100/0.5 with a 1.25 pF boost capacitor); M_out; break-before-make of the two; 16 read-line AND gates; write line 16 buffered for the boost window, its copy run beside cell 16 as the next write line |
 | readout_amp | xschem leaf `xschem/readout_amp.sch` | two-stage Miller OTA with an LVT PMOS input pair and a poly nulling resistor; reset switch with a charge-cancelling dummy; rst and rd_en non-overlap generator with RC delays; ptr_clk gate; master bias diode |
 | delay_chain | xschem leaf `xschem/delay_chain.sch` | polarity gates and wr_en gates with matched A_in and A_ref buffers; a lead element (four times an element, loaded by four write-switch gates at vc) in each path; 16 five-transistor starved elements and a dummy; 4-bit trim and vctrl bias generator |
 | phase_detector | xschem leaf `xschem/phase_detector.sch` | edge latches cleared by A_in, tap and ref both taken on their falling edges; early mutex; charge pump whose pulses end at the earlier of the normal reset and about 3 ns, with idle current steered into a dump follower of vctrl; pump capacitor shared onto C_s (four times C_p) only after a complete pair; restore and precharge switches |
@@ -133,7 +133,7 @@ Every bench is a plain ngspice deck in `benches/`, listed in the fragments `benc
 |---|---|---|
 | capture | whole channel with the sequencer in d_cosim: enable, 24 pairs, capture of a 50 MHz sine written at pi/2 at cell 1, an A_in during the fifth read, 17 reads sampled at 75 ns | fit_residual_mv (fails on a wrong count, gap, lock order, amplitude or phase), read_pulses, nonoverlap_ns, power in each mode |
 | lock | chain, phase detector, array and sequencer; 20 MHz pairs, one A_ref dropped, one A_ref 6 ns early, a 4 us gap | fs_ghz (worst of locked, after the drop, after the early A_ref and after the gap), lock_time_us, servo_gain, lock_error_ps, search_ref_delay_ns |
-| bandwidth | array from 50 ohm, every write switch pulsed closed, a 20 mV step at 0.6, 0.9 and 1.2 V, taken in the time domain because the boosted gate has no operating point | bw_mhz (worst cell and level), the lag of cells 1 and 16 at each level and its change, R_in |
+| bandwidth | array from 50 ohm with the readout amplifier holding aout and rbus, every write switch pulsed closed, a 20 mV step at 0.6, 0.9 and 1.2 V, taken in the time domain because the boosted gate has no operating point | bw_mhz (worst cell and level), the lag of cells 1 and 16 at each level and its change, R_in |
 | pedestal | array, amplifier and chain at a fixed vctrl; one capture at 0.9 V and 16 reads; 10 mismatch samples | offset_spread_mv and each cell's offset |
 | transfer | as pedestal at 0.6, 0.75, 0.9, 1.05 and 1.2 V, then a ramp | gain_spread_pct, nonlinearity_pct, cell 1 and cells 2 to 16 apart, held_rate_ratio (the rate of the held samples' effective instants over the write-line rate of the same run) |
 | readout | array and amplifier into 2 pF; each extreme read after a long reset and after the other extreme | settle_ns, slew_ns, tau_ns |
