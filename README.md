@@ -16,7 +16,7 @@ Holdbank is a 16-cell switched-capacitor waveform memory for SKY130. It records 
 
 ## Results
 
-The figures below are from the sign-off run of `make test` on a clean clone of commit 306488a (five corners, 10 fixed-seed mismatch samples at tt). The sampling array is simulated from its extracted layout, and the readout amplifier, the delay chain and the phase detector from their schematics. That run ended in SIGNOFF FAIL, because the offset spread missed its row: cell 16 read about 6.7 mV away from the other cells. The cause was in the array layout (see the note on the cell 16 offset), and commit d099cea mends it. The offset row below is from the pedestal bench on that commit. The whole sign-off has not been run again on it. In the same run the drawn array's own sign-off (`signoff/sampling_array.toml`) ended in SIGNOFF OPEN: DRC in both decks, LVS, extraction and the planted layout fault passed, and its bandwidth row is open only because its bench holds the array with the amplifier's schematic. The model that the specification asks for is not built yet.
+The figures below are from the sign-off run of `make test` on a clean clone of commit 306488a (five corners, 10 fixed-seed mismatch samples at tt). The sampling array is simulated from its extracted layout, and the readout amplifier, the delay chain and the phase detector from their schematics. That run ended in SIGNOFF FAIL, because the offset spread missed its row: cell 16 read about 6.7 mV away from the other cells. The cause was in the array layout (see the note on the cell 16 offset), and commit d099cea mends it. The offset row below is from the pedestal bench on that commit. The whole sign-off has not been run again on it. On that commit at tt, `capture` gave a fit residual of 1.41 mV (1.12 mV before) with the same amplitude and power, `transfer` gave a gain spread of 0.005%, a nonlinearity of 0.010% and a held-rate ratio of 0.9978, and `bandwidth` gave 1191.6 MHz at fs_105 and 1305.3 MHz at ss_m40, as before. In the same run the drawn array's own sign-off (`signoff/sampling_array.toml`) ended in SIGNOFF OPEN: DRC in both decks, LVS, extraction and the planted layout fault passed, and its bandwidth row is open only because its bench holds the array with the amplifier's schematic. The model that the specification asks for is not built yet.
 
 | Row | Limit | Worst | Margin | Where | Range over corners or samples | Run |
 |---|---|---|---|---|---|---|
