@@ -165,7 +165,7 @@ reviewer who got only the specification, the plan and the changes. That reviewer
 hand and with short ngspice runs of single devices and lumped circuits. Its findings are rows V1 to
 V12.
 
-Fixes F2, F4, F5 and F6 are built and in the design: the lead elements with their polarity
+Fixes F2, F4, F5 and F6 are built and in the design: both lead elements with their polarity
 gates, the bounded pump, the ramp capture of the held samples and the bootstrapped input switch,
 with the array drawn, extracted and signed off on its own. Fix F3, the steered chain element, was
 built and then taken out again, because a capture failure of the whole channel was blamed on its

@@ -6,7 +6,7 @@ S {}
 E {}
 T {lead_element} -60 -300 0 0 0.5 0.5 {}
 T {Every device is four times as wide as in a chain element, and four write-switch
-gates load the output, so the edge of the lead element matches that of a write line
+gates load the output, so the edge of each lead element matches that of a write line
 and every counted element is driven by an element's edge.} -60 -260 0 0 0.2 0.2 {}
 T {write-switch gates, one per scale unit
 Source and drain sit on vc, as in the cells, so the

@@ -123,7 +123,7 @@ The held samples sit below the input, because every write switch and the couplin
 | sequencer | SystemVerilog `rtl/sequencer.sv` | trim search, handover, lock count, read mode and pointer |
 | holdbank | SPICE `design/holdbank.spice` | the four leaves, and the sequencer in d_cosim with a sky130_fd_sc_hd buffer on each output (`design/sequencer.spice`) |
 
-Every leaf is drawn in xschem, with symbols for the sampling cell, the chain element, the lead element, the polarity gate, each gate size and each transmission gate, and the sheets are the sources. `make` netlists every leaf with xschem into `build/xschem/` and draws the array with Magic into `build/layout/`. Design notes, one per design failure with its cause and fix, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
+Every leaf is drawn in xschem, with symbols for the sampling cell, the chain element, each lead element, the polarity gate, each gate size and each transmission gate, and the sheets are the sources. `make` netlists every leaf with xschem into `build/xschem/` and draws the array with Magic into `build/layout/`. Design notes, one per design failure with its cause and fix, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
 
 ## Benches
 

@@ -1,10 +1,10 @@
 # Delay chain bias kick
 
-The steered element below is not in the design at present. It removed the bow, but it left the design while a capture failure of the whole channel was blamed on it, and the chain went back to the five-transistor element behind the lead elements. Its design is kept on record here for the next attempt.
+The steered element below is not in the design at present. It removed the bow, but it left the design while a capture failure of the whole channel was blamed on it, and the chain went back to the five-transistor element behind both lead elements. Its design is kept on record here for the next attempt.
 
 ## Integration
 
-With the steered element, the lead elements, the bounded pump and the extracted array together, the `capture` bench at tt read the top of the 50 MHz sine 83 mV low (cell 1 at 1.136 V where the same bench on the five-transistor chain read 1.219 V), and the fitted amplitude came out 16% low. The steered element's leading edge was suspected first. It takes about 140 ps per element, so write line 16 rose 2.27 ns after write line 1 (ngspice on the tt skew deck of the merged chain, outside `signoff sim`), and the boost of the input switch, which starts when write line 16 rises, began only about 1.7 ns before cell 1 sampled.
+With the steered element, both lead elements, the bounded pump and the extracted array together, the `capture` bench at tt read the top of the 50 MHz sine 83 mV low (cell 1 at 1.136 V where the same bench on the five-transistor chain read 1.219 V), and the fitted amplitude came out 16% low. The steered element's leading edge was suspected first. It takes about 140 ps per element, so write line 16 rose 2.27 ns after write line 1 (ngspice on the tt skew deck of the merged chain, outside `signoff sim`), and the boost of the input switch, which starts when write line 16 rises, began only about 1.7 ns before cell 1 sampled.
 
 That explanation was wrong. A capture at tt on each step of the history showed that the steered element with the schematic array read the sine within 0.4% (commit 12bb096, fit residual 0.10 mV), and that the drawn array alone took the 16%, through the coupling of its read bus to the bottom plates (see the note on the read bus coupling). The leading-edge ripple is still real. Before the steered element comes back, the boost window must be shown to settle at ss_m40 with it, for example by starting the window from write line 1, buffered beside cell 1 as write line 16 is beside cell 16, and the capture bench must run at every corner.
 

@@ -11,15 +11,15 @@ Every counted element (1 to 16) is now driven by the output edge of another elem
 | lead element | `lin`, output wr0 | `lref`, output ref |
 | load | four write-switch gates (28/0.15 nfet_01v8 in 4 fingers, source and drain on vc), 20 fF of wire, element 1, a copy of the detector's input inverter | the same gates and wire, a dummy element, the detector's input inverter |
 
-The polarity gate holds both branches in every instance: an inverter (0.84/1.68) and a transmission gate held on (0.64/0.64), followed by a select pair of transmission gates driven by the static input. The falling edge that reaches the lead element therefore passes through the same devices in both paths, and the wr_en gate and the lead element see the same transitions in both paths. The width of the held-on gate sets the residual between the two branches. At 0.42 um the A_ref path was 14.6 ps faster at tt, and at 1 um it was 17.5 ps slower (`paths` transient, tt, code 8, outside the benches), so 0.64 um was chosen.
+The polarity gate holds both branches in every instance: an inverter (0.84/1.68) and a transmission gate held on (0.64/0.64), followed by a select pair of transmission gates driven by the static input. The falling edge that reaches each lead element therefore passes through the same devices in both paths, and the wr_en gate and each lead element see the same transitions in both paths. The width of the held-on gate sets the residual between the two branches. At 0.42 um the A_ref path was 14.6 ps faster at tt, and at 1 um it was 17.5 ps slower (`paths` transient, tt, code 8, outside the benches), so 0.64 um was chosen.
 
 Note that wr_en now gates both paths after the polarity gate. In read mode, ref therefore sits low, as tap does, and each a_in during read mode sets both detector latches together, which the detector treats as an on-time pair.
 
-The delay_chain subcircuit has a new port, vc, after nbias, because each lead element's load gates have their source and drain on vc, as the write switches do. With them on vss, the gate capacitance would switch near 0.45 V instead of near 1.1 V, so the lead's output edge would not match a write line's. Every bench and design/holdbank.spice pass vc.
+The delay_chain subcircuit has a new port, vc, after nbias, because each lead element's load gates have their source and drain on vc, as the write switches do. With them on vss, the gate capacitance would switch near 0.45 V instead of near 1.1 V, so the output edge of each lead element would not match a write line's. Every bench and design/holdbank.spice pass vc.
 
 ## Lead element sizes
 
-A lead element is an element with every device four times as wide (starving LVT PMOS 8/3 in 8 fingers, switch 1.68/0.15, pull-down 6/0.15, output inverter 8/0.15 and 12/0.15), driving four write-line loads. Its starved node ramps at the same rate as an element's, and its output edge into element 1 is close to a write line's edge (250 ps against 264 ps at tt, 20% to 80%, `paths` transient at code 8). The wider devices cut the random part of each lead delay by about two, because the two lead elements sit in opposite paths and their difference moves 16 T directly. The lead elements do not yet carry the cascode on the starving device that the counted elements will get. When that lands, `lead_element()` must follow `element()` at the same scale.
+A lead element is an element with every device four times as wide (starving LVT PMOS 8/3 in 8 fingers, switch 1.68/0.15, pull-down 6/0.15, output inverter 8/0.15 and 12/0.15), driving four write-line loads. Its starved node ramps at the same rate as an element's, and its output edge into element 1 is close to a write line's edge (250 ps against 264 ps at tt, 20% to 80%, `paths` transient at code 8). The wider devices cut the random part of each lead delay by about two, because the two lead elements sit in opposite paths and their difference moves 16 T directly. Both lead elements do not yet carry the cascode on the starving device that the counted elements will get. When that lands, `lead_element()` must follow `element()` at the same scale.
 
 The ref lead element fires at the end of the burst, while element 16 is ramping, and its starving device pulls the bias line vbp like any other element. With a_ref 6 ns early it fires in the middle of the burst. In the lock bench at ff_105 that burst read 1.0225 GS/s (commit f3fc415), so the lock time leaves that pair's own burst out. The cascode on the starving device removes the cause.
 

@@ -21,7 +21,7 @@ The deck also prints the chain's and the detector's supply power over a calibrat
 
 ## Results
 
-The figures after the lead elements and the bounded pump are in the notes on the delay chain lead elements and on phase detector lone edges. Every figure below is from the `lock` bench in a `make test` run on a clean clone (commit 1a4dd55), on the delay_chain and phase_detector schematics. The run on commit 48704d9 gave the same figures.
+The figures after both lead elements and the bounded pump are in the notes on the delay chain lead elements and on phase detector lone edges. Every figure below is from the `lock` bench in a `make test` run on a clean clone (commit 1a4dd55), on the delay_chain and phase_detector schematics. The run on commit 48704d9 gave the same figures.
 
 | Figure | tt | ss_m40 | ff_105 | sf_m40 | fs_105 |
 |---|---|---|---|---|---|
