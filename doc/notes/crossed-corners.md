@@ -62,4 +62,4 @@ amp_loop gave a phase margin of 64.3 deg at ff_105_1v62, 71.1 at ss_m40_1v98, 64
 | ss_m40_lowrc | 0.9927 | 0.9933 | 1.045 | 11 | 154.6 |
 | ff_105_1v62 | 1.173, no lock | 1.173 | none | 0 | |
 
-ff_105_1v62 fails. The trim search ends at code 0, the slow end of its range, where the chain still runs at 1.173 GS/s, so tap falls about 2.4 ns before ref. The first cut covered that with the servo (1.0135 GS/s at code 0). The bounded pump does not: each latch's pulse ends about 3 ns after it starts, and a pair whose first pulse timed out is never shared onto C_s, so with the error near the bound and the offset of the lead paths on top, no pair reaches vctrl. It stays at 0.597 V for the 20 pairs after the handover, and f_s never settles. The crossing is listed in `signoff/pending`. The fix is at the cause in the detector: a pair whose first pulse timed out must still move vctrl by a bounded step in the right direction, so the servo has no dead zone beyond the bound. A trim range that reaches this crossing (a lower base current) would hide the dead zone without removing it.
+ff_105_1v62 fails. The trim search ends at code 0, the slow end of its range, where the chain still runs at 1.173 GS/s, so tap falls about 2.4 ns before ref. The first cut covered that with the servo (1.0135 GS/s at code 0). The bounded pump does not: each latch's pulse ends about 3 ns after it starts, and a pair whose first pulse timed out is never shared onto C_s, so with the error near the bound and the offset between both lead paths on top, no pair reaches vctrl. It stays at 0.597 V for the 20 pairs after the handover, and f_s never settles. The crossing is listed in `signoff/pending`. The fix is at the cause in the detector: a pair whose first pulse timed out must still move vctrl by a bounded step in the right direction, so the servo has no dead zone beyond the bound. A trim range that reaches this crossing (a lower base current) would hide the dead zone without removing it.
