@@ -44,7 +44,9 @@ xlock lock_done 0 0 vhost vhost lock_seen sky130_fd_sc_hd__buf_2
 
 .control
 save v(out) v(rd_clk) v(xdut.x_amp.rst) v(xdut.x_array.rd1) v(xdut.x_array.rd2) v(xdut.x_array.rd3) v(xdut.x_array.rd4) v(xdut.x_array.rd5) v(xdut.x_array.rd6) v(xdut.x_array.rd7) v(xdut.x_array.rd8) v(xdut.x_array.rd9) v(xdut.x_array.rd10) v(xdut.x_array.rd11) v(xdut.x_array.rd12) v(xdut.x_array.rd13) v(xdut.x_array.rd14) v(xdut.x_array.rd15) v(xdut.x_array.rd16) v(xdut.wr1) v(xdut.wr6) v(xdut.wr16) v(lock_done) i(vdd) v(vdd)
-tran 1n 3050n
+* A 10 ns maximum step lets the quiet stretches pass in few steps; the edges stay under the
+* truncation error control (see the note on integration tolerance).
+tran 1n 3050n 0 10n
 meas tran t_lock when v(lock_done)=0.9 rise=1
 meas tran t_capture when v(xdut.wr1)=0.9 fall=1 td=1200n
 meas tran t_cell1 when v(xdut.wr1)=0.9 fall=1 td=1200n

@@ -6,7 +6,9 @@
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(enable) v(a_ref) v(wr1) v(wr16) v(tap) v(ref) v(early) v(lock_done) v(trim0) v(trim1) v(trim2) v(trim3) v(vctrl) i(vchain) i(vpd)
-tran 1n 5450n
+* A 10 ns maximum step lets the quiet stretches pass in few steps; the edges stay under the
+* truncation error control (see the note on integration tolerance).
+tran 1n 5450n 0 10n
 meas tran chain_cal avg i(vchain) from=1210n to=1260n
 meas tran pd_cal avg i(vpd) from=1210n to=1260n
 meas tran chain_idle avg i(vchain) from=2u to=5u

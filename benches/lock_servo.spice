@@ -5,7 +5,10 @@
 * Edges are timed from truncation error, not from a fixed step, so the idle gap stays cheap.
 * trtol=1 and reltol=1e-4 keep the write-line edges within about 1 ps of a 10 ps step.
 * KLU solves the chain several times faster than the default solver.
-.option klu trtol=1 reltol=1e-4
+* bypass skips a device whose voltages moved less than the tolerances. At tt on commit 3dd57bb
+* it moved fs_ghz by 0.0001 GS/s and lock_error_ps by 0.4 ps against the same deck without it,
+* and ran about a fifth faster. The cell benches leave it off: there it moved a read value by 0.3 mV.
+.option klu trtol=1 reltol=1e-4 bypass=1
 
 * supplies, chain and detector on their own
 Vdd vdd 0 {vdd}

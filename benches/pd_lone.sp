@@ -35,7 +35,7 @@ xpd a_in tap ref cp_en hold vb nbias early vctrl vdd 0 phase_detector
 .option klu
 
 .control
-save v(vctrl)
+save v(vctrl) v(vdd) v(xpd.tap_q) v(xpd.tap_expired) v(xpd.ref_q) v(xpd.ref_expired)
 tran 10p 420n
 
 * vctrl just before each a_in
@@ -50,6 +50,13 @@ meas tran v7 find v(vctrl) at=358n
 meas tran v8 find v(vctrl) at=408n
 meas tran low_after_drop min v(vctrl) from=160n to=178n
 meas tran low_after_early min v(vctrl) from=310n to=328n
+
+* bound of a lone pulse: from its latch setting to its time-out (each latch times out in every
+* pair, as it stays set until the next a_in), tap in the pair without ref
+* and ref in the pair with ref 6 ns early
+let half = v(vdd)[0] / 2
+meas tran bound_tap trig v(xpd.tap_q) val=$&half rise=3 targ v(xpd.tap_expired) val=$&half rise=3
+meas tran bound_ref trig v(xpd.ref_q) val=$&half rise=5 targ v(xpd.ref_expired) val=$&half rise=5
 
 * change of vctrl over each pair
 let on_time_mv = (v2 - v1) * 1000
@@ -69,5 +76,9 @@ echo "restored_mv = $&restored_mv"
 echo "restore_dip_mv = $&restore_dip_mv"
 echo "gain_mv_per_ns = $&gain_mv_per_ns"
 echo "static_ps = $&static_ps"
+let bound_tap_ns = bound_tap * 1e9
+let bound_ref_ns = bound_ref * 1e9
+echo "bound_tap_ns = $&bound_tap_ns"
+echo "bound_ref_ns = $&bound_ref_ns"
 echo "pump_mismatch_pct = $&pump_mismatch_pct"
 .endc

@@ -38,7 +38,9 @@ Cout out 0 2p
 
 .control
 save v(out) v(rd_clk) v(vin)
-tran 1n 1920n
+* A 10 ns maximum step lets the quiet stretches pass in few steps; the edges stay under the
+* truncation error control (see the note on integration tolerance).
+tran 1n 1920n 0 10n
 meas tran level_v avg v(vin) from=60n to=100n
 set wr_singlescale
 set wr_vecnames

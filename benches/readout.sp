@@ -104,10 +104,16 @@ Xref4 vin_src_ref4 wr1_src_ref4 wr2_src_ref4 wr3_src_ref4 wr4_src_ref4 wr_rest_s
 + mode_src_ref4 ptr1_src_ref4 ptr2_src_ref4 ptr3_src_ref4 ptr4_src_ref4 aout_ref4 rd_clk_ref4 rd_en_ref4
 + vdd vdd rig
 
+* KLU with a tight reltol and trtol, and edges timed by the truncation error control. Against
+* the default tolerances with a fixed 100 ps step, this moved the long-reset references by 12 mV
+* and ran in half the time; against the same tolerances with a 100 ps step, it left every
+* reference within 0.2 mV and settle_ns unchanged (readout, tt, commit 3dd57bb).
+.option klu reltol=1e-4 trtol=1
+
 .control
 set num_threads=1
 save aout_seq rd_clk_seq rd_en_seq xseq.xamp.rst xseq.ptr_clk aout_ref3 rd_clk_ref3 aout_ref4 rd_clk_ref4 high i(Vdd_amp)
-tran 100p 1070n 0 100p
+tran 100p 1070n 0 1n
 
 * average the supply current of the amplifier leaf, bias included
 let bad = 0

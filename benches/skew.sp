@@ -10,13 +10,13 @@ Ibias 0 ibias 10u
 Vin vin_src 0 0.9
 Rin vin_src vin 50
 
-* vctrl held at vb, trim code 2, the code the lock bench finds at tt
+* vctrl held at vb, trim code 4, the code the lock bench finds at tt
 Rctrl vb vctrl 1k
 Von on_src 0 {vdd}
 Voff off_src 0 0
 xbuf_t0 off_src 0 0 vhost vhost trim0 sky130_fd_sc_hd__buf_2
-xbuf_t1 on_src 0 0 vhost vhost trim1 sky130_fd_sc_hd__buf_2
-xbuf_t2 off_src 0 0 vhost vhost trim2 sky130_fd_sc_hd__buf_2
+xbuf_t1 off_src 0 0 vhost vhost trim1 sky130_fd_sc_hd__buf_2
+xbuf_t2 on_src 0 0 vhost vhost trim2 sky130_fd_sc_hd__buf_2
 xbuf_t3 off_src 0 0 vhost vhost trim3 sky130_fd_sc_hd__buf_2
 
 * two pairs, the second measured
@@ -34,11 +34,13 @@ Cout out 0 2p
 xpd a_in tap ref 0 vdd vb nbias early pd_vctrl vdd 0 phase_detector
 
 * KLU solves the chain several times faster than the default solver
-.option klu
+.option klu reltol=1e-4 trtol=1
 
 .control
 save v(vdd) v(wr1) v(wr2) v(wr3) v(wr4) v(wr5) v(wr6) v(wr7) v(wr8) v(wr9) v(wr10) v(wr11) v(wr12) v(wr13) v(wr14) v(wr15) v(wr16)
-tran 10p 100n
+* Edges are timed by the truncation error control with a tight reltol and trtol, which left
+* skew_rms_ps within 0.5 ps of a run with a 2 ps maximum step at tt on commit 3dd57bb.
+tran 10p 100n 0 1n
 meas tran t1 when v(wr1)=0.5*vdd fall=2
 meas tran t2 when v(wr2)=0.5*vdd fall=2
 meas tran t3 when v(wr3)=0.5*vdd fall=2

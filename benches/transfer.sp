@@ -5,7 +5,9 @@
 .control
 save v(out) v(rd_clk) v(vin) v(wr1) v(wr2) v(wr3) v(wr4) v(wr5) v(wr6) v(wr7) v(wr8) v(wr9) v(wr10)
 + v(wr11) v(wr12) v(wr13) v(wr14) v(wr15) v(wr16)
-tran 1n 11.42u
+* A 10 ns maximum step lets the quiet stretches pass in few steps; the edges stay under the
+* truncation error control (see the note on integration tolerance).
+tran 1n 11.42u 0 10n
 meas tran level1_v avg v(vin) from=60n to=100n
 meas tran level2_v avg v(vin) from=1960n to=2000n
 meas tran level3_v avg v(vin) from=3860n to=3900n

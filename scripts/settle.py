@@ -73,8 +73,9 @@ def settle_time(time, out, window, reference, band):
 def step_figures(time, out, window, reference, band, least_step):
     """Slew time to 10% of the step, mean slew rate from 10% to 90%, and the fitted time constant."""
     start, end = window
-    mask = (time >= start) & (time <= end)
-    t, v = time[mask], out[mask]
+    # on a uniform 10 ps grid, so that the simulator's step sizes weigh neither the crossings nor the fit
+    t = np.arange(start, end, 10e-12)
+    v = np.interp(t, time, out)
     step = reference - v[0]
     if abs(step) < least_step:
         return None

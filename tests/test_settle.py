@@ -120,3 +120,15 @@ def test_command_line_prints_figures(tmp_path, capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(lines["settle_ns"]) == pytest.approx(TAU * math.log(0.6 / 0.5e-3) * 1e9, rel=0.02)
     assert set(lines) == {"settle_ns", "slew_ns", "slew_v_per_us", "tau_ns"}
+
+
+def test_figures_do_not_follow_the_step_sizes():
+    print("checking that 1 ns steps on the settling tail give the figures of 10 ps steps")
+    time, out, clock = synthetic([1.2], [TAU])
+    dense = settle.analyse(time, [(out, clock)], [(0, 1)])
+    # every point within 3 ns of a clock edge, every hundredth point elsewhere, as a simulator steps
+    near_edge = (np.abs(time - 20e-9) < 3e-9) | (np.abs(time - 100e-9) < 3e-9)
+    keep = near_edge | (np.arange(len(time)) % 100 == 0)
+    sparse = settle.analyse(time[keep], [(out[keep], clock[keep])], [(0, 1)])
+    for name in ("settle_ns", "tau_ns", "slew_ns"):
+        assert sparse[name] == pytest.approx(dense[name], rel=0.02)

@@ -31,12 +31,13 @@ Trim and control currents are mirrors of the 10 uA master diode (nfet 2/1) in re
 The fixed base, the binary trim and the vctrl path all sink from vbp.} -1040 470 0 0 0.2 0.2 {}
 T {diodes, 9x the starving device,
 for bias settling in 30 ns} -1000 720 0 0 0.15 0.15 {}
-T {base 3.8/1,
-about 19 uA} -220 770 0 0 0.15 0.15 {}
+T {base 3.16/1,
+about 16 uA} -220 770 0 0 0.15 0.15 {}
 T {binary trim, unit instances per bit} 160 640 0 0 0.15 0.15 {}
 T {trim switch 1/0.15} 200 790 0 0 0.15 0.15 {}
-T {LSB unit 0.47/2, about 1.2 uA,
-LSB under 6% of T at code 0} 120 1010 0 0 0.15 0.15 {}
+T {LSB unit 0.47/1.55, about 1.5 uA;
+code 0 is slower than 1 ns at ff, 1.62 V, 105 C
+and code 15 faster at ss, 1.62 V, -40 C} 120 1010 0 0 0.15 0.15 {}
 T {vctrl to current
 A native device with source degeneration keeps the gain set by the resistor at every corner,
 and vctrl near 0.6 V stays well above its threshold.} 2440 470 0 0 0.2 0.2 {}
@@ -407,25 +408,25 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 640 0 0 {name=MPD5 L=3 W=2 nf=2 mult=1 a
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 640 0 0 {name=MPD6 L=3 W=2 nf=2 mult=1 ad=0.29 pd=2.58 as=0.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 640 0 0 {name=MPD7 L=3 W=2 nf=2 mult=1 ad=0.29 pd=2.58 as=0.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 640 0 0 {name=MPD8 L=3 W=2 nf=2 mult=1 ad=0.29 pd=2.58 as=0.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -60 760 0 0 {name=MNB L=1 W=3.8 nf=1 mult=1 ad=1.102 pd=8.18 as=1.102 ps=8.18 nrd=0.07632 nrs=0.07632 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -60 760 0 0 {name=MNB L=1 W=3.16 nf=1 mult=1 ad=0.9164 pd=6.9 as=0.9164 ps=6.9 nrd=0.09177 nrs=0.09177 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 760 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 160 760 0 0 {name=MNS0 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 160 880 0 0 {name=MNT0_0 L=2 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 160 880 0 0 {name=MNT0_0 L=1.55 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 760 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 880 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 180 820 3 0 {name=l27 sig_type=std_logic lab=trim_src0}
 C {sky130_fd_pr/nfet_01v8.sym} 400 760 0 0 {name=MNS1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 880 0 0 {name=MNT1_0 L=2 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 520 880 0 0 {name=MNT1_1 L=2 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 880 0 0 {name=MNT1_0 L=1.55 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 880 0 0 {name=MNT1_1 L=1.55 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 760 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 880 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 880 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 480 820 0 0 {name=l31 sig_type=std_logic lab=trim_src1}
 C {sky130_fd_pr/nfet_01v8.sym} 760 760 0 0 {name=MNS2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 760 880 0 0 {name=MNT2_0 L=2 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 880 880 0 0 {name=MNT2_1 L=2 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 880 0 0 {name=MNT2_2 L=2 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 880 0 0 {name=MNT2_3 L=2 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 880 0 0 {name=MNT2_0 L=1.55 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 880 0 0 {name=MNT2_1 L=1.55 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 880 0 0 {name=MNT2_2 L=1.55 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 880 0 0 {name=MNT2_3 L=1.55 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 760 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 880 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 880 0 1 {name=l34 sig_type=std_logic lab=vss}
@@ -433,14 +434,14 @@ C {lab_pin.sym} 1040 880 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 880 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 960 820 0 0 {name=l37 sig_type=std_logic lab=trim_src2}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 760 0 0 {name=MNS3 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 880 0 0 {name=MNT3_0 L=2 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 880 0 0 {name=MNT3_1 L=2 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 880 0 0 {name=MNT3_2 L=2 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 880 0 0 {name=MNT3_3 L=2 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 880 0 0 {name=MNT3_4 L=2 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 880 0 0 {name=MNT3_5 L=2 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 880 0 0 {name=MNT3_6 L=2 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 880 0 0 {name=MNT3_7 L=2 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 880 0 0 {name=MNT3_0 L=1.55 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 880 0 0 {name=MNT3_1 L=1.55 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 880 0 0 {name=MNT3_2 L=1.55 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 880 0 0 {name=MNT3_3 L=1.55 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 880 0 0 {name=MNT3_4 L=1.55 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 880 0 0 {name=MNT3_5 L=1.55 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 880 0 0 {name=MNT3_6 L=1.55 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 880 0 0 {name=MNT3_7 L=1.55 W=0.47 nf=1 mult=1 ad=0.1363 pd=1.52 as=0.1363 ps=1.52 nrd=0.617 nrs=0.617 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 760 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1400 880 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 880 0 1 {name=l40 sig_type=std_logic lab=vss}
