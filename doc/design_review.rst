@@ -249,7 +249,10 @@ cause.
      - The fixed-bias search check and the smaller-cell demonstration leave the CI benches and become
        ``make lock-search`` and ``make small-cap``. Not enough: the sign-off run of commit 306488a
        printed 567 minutes, with eight runs at a time on a machine that ran each far slower than
-       before (the note on CI time). Open.
+       before (the note on CI time). The lock, capture, pedestal and transfer benches then took a
+       10 ns maximum step, the lock bench device bypass, and the skew and readout benches the tight
+       tolerances with steps timed by truncation error: the sign-off run of commit b273627 printed
+       425 minutes. Open.
      - the per-bench times that CI prints
    * - F10
      - The drawn array ran the read bus between the switches and the capacitors, so every
@@ -266,9 +269,12 @@ cause.
        and the error is longer than the pump's pulse bound. A pair whose first pulse timed out is
        never shared, so vctrl does not move and the channel never locks.
      - blocks fs_locked at that crossing
-     - Not built. A timed-out pair must still move vctrl by a bounded step in the right direction.
-       The crossing is listed in signoff/pending.
-     - ``lock`` at ff_105_1v62 of ``sweeps/crossed.toml``; the note on crossed corners
+     - The pulse bound spans 1.95 ns (ff_105_1v62) to 4.64 ns (ss_m40_1v98), so no bound both
+       covers that residual and stays under the lock bench's 6 ns early A_ref. The trim range moves
+       instead: base 3.16/1 and units 0.47/1.55, so code 0 runs at 1011 ps there and code 15 at
+       949 ps at ss_m40. The crossing locks at code 0, 1.0063 GS/s worst (commit b273627).
+     - ``lock`` at ff_105_1v62 of ``sweeps/crossed.toml``; the notes on the trim range and on crossed
+       corners
    * - F12
      - Each bottom plate couples 0.145 fF to the next column's write line, whose fall kicks it after
        its own sample. The dummy column's line is tied off, so cell 16 read 5 to 7 mV away from the

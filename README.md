@@ -16,36 +16,35 @@ Holdbank is a 16-cell switched-capacitor waveform memory for SKY130. It records 
 
 ## Results
 
-The figures below are from the sign-off run of `make test` on a clean clone of commit 306488a (five corners, 10 fixed-seed mismatch samples at tt). The sampling array is simulated from its extracted layout, and the readout amplifier, the delay chain and the phase detector from their schematics. That run ended in SIGNOFF FAIL, because the offset spread missed its row: cell 16 read about 6.7 mV away from the other cells. The cause was in the array layout (see the note on the cell 16 offset), and commit d099cea mends it. The offset row below is from the pedestal bench on that commit. The whole sign-off has not been run again on it. On that commit at tt, `capture` gave a fit residual of 1.41 mV (1.12 mV before) with the same amplitude and power, `transfer` gave a gain spread of 0.005%, a nonlinearity of 0.010% and a held-rate ratio of 0.9978, and `bandwidth` gave 1191.6 MHz at fs_105 and 1305.3 MHz at ss_m40, as before. In the same run the drawn array's own sign-off (`signoff/sampling_array.toml`) ended in SIGNOFF OPEN: DRC in both decks, LVS, extraction and the planted layout fault passed, and its bandwidth row is open only because its bench holds the array with the amplifier's schematic. The model that the specification asks for is not built yet.
+The figures below are from the sign-off run of `make test` on a clean clone of commit b273627 with an empty HOME (five corners, 10 fixed-seed mismatch samples at tt). The sampling array is simulated from its extracted layout, and the readout amplifier, the delay chain and the phase detector from their schematics. The channel's sign-off (`signoff/holdbank.toml`) ended in SIGNOFF OPEN: every built row is met at every corner, the planted circuit fault is caught, and the rows that are open are those of the parts not built yet. The drawn array's own sign-off (`signoff/sampling_array.toml`) ended in SIGNOFF OPEN: DRC in both decks, LVS, extraction and the planted layout fault passed, and its bandwidth row is open only because its bench holds the array with the amplifier's schematic. The model that the specification asks for is not built yet.
 
 | Row | Limit | Worst | Margin | Where | Range over corners or samples | Run |
 |---|---|---|---|---|---|---|
-| Locked f_s, 15/(t16 - t1), worst of locked, after a dropped or early A_ref and after a 4 us gap | 0.98 to 1.02 GS/s | 0.9917 GS/s | 1.2% of f_s | ss_m40 | 0.9917 to 1.0049 | sign-off run of 306488a |
-| Trim search plus lock from enable | at most 1.5 us | 1.045 us | 0.45 us | every corner | 1.045 | sign-off run of 306488a |
-| Input bandwidth from 50 ohm, worst cell and level | at least 500 MHz | 1192 MHz | 692 MHz | fs_105 | 1192 to 2061 | sign-off run of 306488a |
-| Offset spread, pedestal removed | at most 1.5 mV rms | 0.95 mV | 0.55 mV | tt sample 3 | 0.65 to 0.95 | `pedestal`, 10 samples at tt, d099cea |
-| Offset spread, before the cell 16 repair | at most 1.5 mV rms | 1.92 mV, missed | -0.42 mV | tt sample 3 | 1.66 to 1.92 | sign-off run of 306488a |
-| Gain spread | at most 0.2% rms | 0.018% | 0.18% | sf_m40 | 0.005 to 0.018 | sign-off run of 306488a |
-| Nonlinearity | at most 0.3% FS | 0.030% | 0.27% | sf_m40 | 0.008 to 0.030 | sign-off run of 306488a |
-| Readout settling to 0.5 mV after a 20 ns reset, 2 pF | at most 70 ns | 33.9 ns | 36 ns | fs_105 | 24.5 to 33.9 | sign-off run of 306488a |
-| Amplifier phase margin, reset and read | at least 60 deg | 64.9 deg | 4.9 deg | ff_105 | 64.9 to 78.4 | sign-off run of 306488a |
-| Supply power, worst mode | at most 1.5 mW at tt | 1.03 mW | 0.47 mW | tt (capture) | | sign-off run of 306488a |
-| Function at tt, sine-fit residual | at most 3 mV | 1.12 mV | 1.88 mV | tt | | sign-off run of 306488a |
-| Function at every corner, sine-fit residual | at most 6 mV | 1.52 mV | 4.48 mV | fs_105 | 0.50 to 1.52 | sign-off run of 306488a |
-| Held-sample rate over write-line rate (own row) | 0.99 to 1.01 | 0.9968 | 0.68% | fs_105 | 0.9968 to 0.9991 | sign-off run of 306488a |
-| Systematic skew, no mismatch (own stretch row) | at most 5 ps | 51.4 ps, missed | | fs_105 | 31.1 to 51.4 | sign-off run of 306488a |
-| Sampling skew under mismatch (stretch) | at most 10 ps | 66.6 ps, missed | | tt sample 7 | 23.0 to 66.6 | sign-off run of 306488a |
+| Locked f_s, 15/(t16 - t1), worst of locked, after a dropped or early A_ref and after a 4 us gap | 0.98 to 1.02 GS/s | 0.9910 GS/s | 1.1% of f_s | ss_m40 | 0.9910 to 1.0064 | sign-off run of b273627 |
+| Trim search plus lock from enable | at most 1.5 us | 1.045 us | 0.45 us | every corner | 1.045 | sign-off run of b273627 |
+| Input bandwidth from 50 ohm, worst cell and level | at least 500 MHz | 1192 MHz | 692 MHz | fs_105 | 1192 to 2061 | sign-off run of b273627, both configurations |
+| Offset spread, pedestal removed | at most 1.5 mV rms | 0.96 mV | 0.54 mV | tt sample 3 | 0.65 to 0.96 | sign-off run of b273627 |
+| Gain spread | at most 0.2% rms | 0.017% | 0.18% | sf_m40 | 0.006 to 0.017 | sign-off run of b273627 |
+| Nonlinearity | at most 0.3% FS | 0.033% | 0.27% | sf_m40 | 0.010 to 0.033 | sign-off run of b273627 |
+| Readout settling to 0.5 mV after a 20 ns reset, 2 pF | at most 70 ns | 33.6 ns | 36 ns | fs_105 | 25.4 to 33.6 | sign-off run of b273627 |
+| Amplifier phase margin, reset and read | at least 60 deg | 64.9 deg | 4.9 deg | ff_105 | 64.9 to 78.4 | sign-off run of b273627 |
+| Supply power, worst mode | at most 1.5 mW at tt | 1.03 mW | 0.47 mW | tt (capture) | | sign-off run of b273627 |
+| Function at tt, sine-fit residual | at most 3 mV | 1.40 mV | 1.60 mV | tt | | sign-off run of b273627 |
+| Function at every corner, sine-fit residual | at most 6 mV | 1.97 mV | 4.03 mV | fs_105 | 0.77 to 1.97 | sign-off run of b273627 |
+| Held-sample rate over write-line rate (own row) | 0.99 to 1.01 | 0.9972 | 0.72% | fs_105 | 0.9972 to 0.9987 | sign-off run of b273627 |
+| Systematic skew, no mismatch (own stretch row) | at most 5 ps | 50.0 ps, missed | | fs_105 | 31.4 to 50.0 | sign-off run of b273627 |
+| Sampling skew under mismatch (stretch) | at most 10 ps | 64.3 ps, missed | | tt sample 7 | 23.5 to 64.3 | sign-off run of b273627 |
 | Model agreement, SNDR (stretch), logic bench, reset test, flow | | not built yet | | | | |
 
-Every row above is on the extracted array. The power figure leaves out the sequencer's flip-flops, which run as RTL in Icarus, and keeps their kit output buffers. In the capture runs every corner gave 16 read pulses, and the fitted amplitude was 1.9% to 2.5% under that of the written sine: the read gain is about 0.984 (transfer, tt), 1.6% under one, because the unselected bottom plates still couple a little to the read bus (see the notes on the read bus coupling and on the read switch). Cell 1 and cells 2 to 16 have the same gain within 0.02% at every corner. The held samples run at 0.9968 to 0.9991 of the write-line rate, so the rate of the user's samples is within 1% of 1 GS/s at every corner (worst 0.9909 GS/s at ss_m40).
+Every row above is on the extracted array. The power figure leaves out the sequencer's flip-flops, which run as RTL in Icarus, and keeps their kit output buffers. In the capture runs every corner gave 16 read pulses, and the fitted amplitude was 1.9% to 2.6% under that of the written sine: the read gain is about 0.984 (transfer, tt), 1.6% under one, because the unselected bottom plates still couple a little to the read bus (see the notes on the read bus coupling and on the read switch). Cell 1 and cells 2 to 16 have the same gain within 0.02% at every corner. The held samples run at 0.9972 to 0.9987 of the write-line rate, so the rate of the user's samples is within 1% of 1 GS/s at every corner (worst 0.9897 GS/s at ss_m40, from 0.99096 times 0.99874).
 
-The design targets of the review of the first cut are met, except two. The phase margin is 64.9 deg at ff_105 against a 65 deg target, and the systematic skew misses its 5 ps stretch row, because the steered chain element that met it is not in the design. The f_s of write lines and held samples is within 1% at every locked corner, the bandwidth is 1305 MHz at ss_m40 (600 MHz target), settling is at most 33.9 ns (50 ns target), and the power at tt is 1.03 mW (1.2 mW target).
+The design targets of the review of the first cut are met, except three. The phase margin is 64.9 deg at ff_105 against a 65 deg target; the systematic skew misses its 5 ps stretch row, because the steered chain element that met it is not in the design; and the held samples run at 0.9897 GS/s at ss_m40 (0.99096 locked times 0.99874), 1.03% under 1 GS/s against the 1% target, since the trim change of commit b273627 left the locked rate there 0.1 points lower (0.9917 on commit 306488a). The write lines are within 1% at every locked corner, the bandwidth is 1305 MHz at ss_m40 (600 MHz target), settling is at most 33.6 ns (50 ns target), and the power at tt is 1.03 mW (1.2 mW target).
 
-The crossed corners are in the note on crossed corners. The lock fails at ff, 1.62 V and 105 C, where the trim range ends with the chain 17% fast and the bounded pump discards every pair, so that crossing is listed in `signoff/pending`.
+The crossed corners are in the note on crossed corners. The lock failed at ff, 1.62 V and 105 C on commit 306488a, where the trim range ended with the chain 17% fast and the bounded pump discarded every pair. Commit b273627 moves the trim range (see the note on the trim range), and the lock bench then gave 1.0063 GS/s worst at that crossing, at code 0.
 
 ![50 MHz capture at tt](doc/capture.png)
 
-The plot shows the 16 read values of the tt capture of the sign-off run of commit 306488a over the input at vin. The read values sit about 45 mV below the input, which is the common pedestal of the extracted array (-47.7 mV in the pedestal bench at tt without mismatch, commit d099cea).
+The plot shows the 16 read values of the tt capture of the sign-off run of commit b273627 over the input at vin. The read values sit about 45 mV below the input, which is the common pedestal of the extracted array (-47.7 mV in the pedestal bench at tt without mismatch, commit d099cea).
 
 ### Plan budgets that are missed
 
@@ -58,7 +57,7 @@ These are targets of the plan, not rows of the specification, and each has a des
 | Amplifier slew rate | at least 100 V/us | 63 to 73 V/us | readout_amp-readout-settling |
 | Amplifier and bias power at tt | 0.65 mW | 0.74 mW | readout_amp-power |
 | Servo gain per pair | 0.2 to 0.8 | 0.95 at ff_105 | delay_chain-lock-bench |
-| Trim LSB | at most 6% of T | 7.5% at ff_105 | delay_chain-lock-bench |
+| Trim LSB | at most 6% of T | about 11% at code 0 at ff_105_1v62, estimated from a fit to three codes | delay_chain-trim-range |
 | Element delay spread under mismatch | 1% rms | about 3% rms | delay_chain-skew |
 
 ## What you need
@@ -83,7 +82,7 @@ Longer runs are make targets kept out of CI, and their results are recorded in `
 | `make schematic-compare` | netgen and a parameter check of each drawn leaf against the generated sheet it replaced |
 | `make layout-png` | the PNG of the array layout in `doc/` |
 
-`make test` on commit 306488a took 84 minutes on 8 cores, and CI printed 567 minutes of ngspice time, the sum of the wall times of its runs with eight runs at a time (capture 135, lock 159, transfer 96, pedestal 57, skew 50, readout 41, bandwidth 27 in both configurations, amp_loop 3). That is far over the 150 minutes that a 2-core CI machine allows, and it is open (see the note on CI time). While you design, run one bench at one corner, for example `signoff sim signoff/holdbank.toml readout --corner tt -D worker=NAME`, which keeps its runs in `build/signoff/holdbank-NAME.sim.readout`.
+`make test` on a clean clone of commit b273627 took 68 minutes on 8 cores, and CI printed 425 minutes of ngspice time, the sum of the wall times of its runs with eight runs at a time (capture 111, transfer 103, lock 96, pedestal 45, bandwidth 27 in both configurations, readout 21, skew 20, amp_loop 3). That is still far over the 150 minutes that a 2-core CI machine allows, and it is open: the note on CI time gives each bench's cost and the cuts that were tried, kept and refused. While you design, run one bench at one corner, for example `signoff sim signoff/holdbank.toml readout --corner tt -D worker=NAME`, which keeps its runs in `build/signoff/holdbank-NAME.sim.readout`.
 
 ## Pins
 
@@ -118,8 +117,8 @@ The held samples sit below the input, because every write switch and the couplin
 |---|---|---|
 | sampling_array | xschem leaf `xschem/sampling_array.sch`, Magic layout `layout/sampling_array.tcl` | 16 cells of a 50 fF cap_mim_m3_1, a 7/0.15 um write switch and a T read switch (two 1.3/0.15 um in series, the middle node held on vc by a 0.42/0.15 um shunt while the cell is idle), one row at an 8 um pitch with a dummy at each end, the read bus below the switches; M_in (native NMOS 20/0.5 with an LVT transmission gate, and a bootstrapped native NMOS 100/0.5 with a 1.25 pF boost capacitor); M_out; break-before-make of the two; 16 read-line AND gates; write line 16 buffered for the boost window, its copy run beside cell 16 as the next write line |
 | readout_amp | xschem leaf `xschem/readout_amp.sch` | two-stage Miller OTA with an LVT PMOS input pair and a poly nulling resistor; reset switch with a charge-cancelling dummy; rst and rd_en non-overlap generator with RC delays; ptr_clk gate; master bias diode |
-| delay_chain | xschem leaf `xschem/delay_chain.sch` | polarity gates and wr_en gates with matched A_in and A_ref buffers; a lead element (four times an element, loaded by four write-switch gates at vc) in each path; 16 five-transistor starved elements and a dummy; 4-bit trim and vctrl bias generator |
-| phase_detector | xschem leaf `xschem/phase_detector.sch` | edge latches cleared by A_in, tap and ref both taken on their falling edges; early mutex; charge pump whose pulses end at the earlier of the normal reset and about 3 ns, with idle current steered into a dump follower of vctrl; pump capacitor shared onto C_s (four times C_p) only after a complete pair; restore and precharge switches |
+| delay_chain | xschem leaf `xschem/delay_chain.sch` | polarity gates and wr_en gates with matched A_in and A_ref buffers; a lead element (four times an element, loaded by four write-switch gates at vc) in each path; 16 five-transistor starved elements and a dummy; 4-bit trim (base 3.16/1 and binary units of 0.47/1.55, so that code 0 is slower than 1 ns at ff, 1.62 V, 105 C and code 15 faster at ss_m40) and vctrl bias generator |
+| phase_detector | xschem leaf `xschem/phase_detector.sch` | edge latches cleared by A_in, tap and ref both taken on their falling edges; early mutex; charge pump whose pulses end at the earlier of the normal reset and a bound of about 3 ns at tt (1.95 to 4.64 ns over the corners and crossings, printed by `pd_lone`), with idle current steered into a dump follower of vctrl; pump capacitor shared onto C_s (four times C_p) only after a complete pair; restore and precharge switches |
 | sequencer | SystemVerilog `rtl/sequencer.sv` | trim search, handover, lock count, read mode and pointer |
 | holdbank | SPICE `design/holdbank.spice` | the four leaves, and the sequencer in d_cosim with a sky130_fd_sc_hd buffer on each output (`design/sequencer.spice`) |
 
@@ -142,6 +141,6 @@ Every bench is a plain ngspice deck in `benches/`, listed in the fragments `benc
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its best figure, and every part of the specification that is not built yet: the behavioural model, the sequencer's logic bench, reset test and OpenROAD flow, and the faults that go with them. It also lists the crossing ff, 1.62 V, 105 C, where the channel does not lock, the two skew stretch rows, and the bandwidth row of the drawn array's own sign-off, whose bench holds the array with the readout amplifier's schematic. CI prints it after every sign-off run.
+`signoff/pending` lists every row that is not met, with its best figure, and every part of the specification that is not built yet: the behavioural model, the sequencer's logic bench, reset test and OpenROAD flow, and the faults that go with them. It also lists the two skew stretch rows, and the bandwidth row of the drawn array's own sign-off, whose bench holds the array with the readout amplifier's schematic. CI prints it after every sign-off run.
 
-Two items are open outside that list. The whole CI takes far more than the 150 minutes of single-thread simulation time that a 2-core CI machine allows (see Benches), and the whole sign-off has not been run on commit d099cea, which mends the offset spread.
+One item is open outside that list: the whole CI takes far more than the 150 minutes of single-thread simulation time that a 2-core CI machine allows (see Benches and the note on CI time).

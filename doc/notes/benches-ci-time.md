@@ -1,27 +1,56 @@
 # CI time
 
-A CI machine with 2 cores refuses a run past 120 minutes, so the whole CI must stay within 150 minutes of single-thread simulation time. `scripts/bench_times.py` prints that figure as the sum of the wall times of every ngspice run, each with one thread.
+A CI machine with 2 cores refuses a run past 120 minutes, so the whole CI must stay within 150 minutes of single-thread simulation time. `scripts/bench_times.py` prints that figure as the sum of the wall times of every ngspice run, each with one thread. ngspice reports no CPU time in these runs, so the figure also counts the time that a run waits while other runs hold the cores and the memory bus.
 
 ## Measured
 
-The sign-off run of commit 306488a (`make test` on a clean clone, 8 cores, eight runs at a time) printed 567 minutes.
+The sign-off run of commit 306488a (`make test` on a clean clone, 8 cores, eight runs at a time) printed 567 minutes. The sign-off run of commit b273627, with the cuts below, printed 425 minutes and took 68 minutes on 8 cores:
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| lock | 5 | 159 |
-| capture | 5 | 135 |
-| transfer | 5 | 96 |
-| pedestal | 10 | 57 |
-| skew | 15 | 50 |
-| readout | 5 | 41 |
-| bandwidth, both configurations | 10 | 27 |
-| amp_loop | 5 | 3 |
+| Bench | Runs | Minutes, 306488a | Minutes, b273627 |
+|---|---|---|---|
+| capture | 5 | 135 | 111 |
+| transfer | 5 | 96 | 103 |
+| lock | 5 | 159 | 96 |
+| pedestal | 10 | 57 | 45 |
+| bandwidth, both configurations | 10 | 27 | 27 |
+| readout | 5 | 41 | 21 |
+| skew | 15 | 50 | 20 |
+| amp_loop | 5 | 3 | 3 |
 
-The same machine ran much slower per run than in the sign-off run of commit 48704d9, which printed 200 minutes with pedestal at 84 s a run. The pedestal deck of the first cut (commit 2788933) took 261 s at tt beside nine other runs, and its rusage gave 50,470 iterations, 399 s of analysis and 298 s of device load when repeated beside ten others. The present design's pedestal deck needs 53,236 iterations, only 5% more, and took 316 s under the same load. So most of the rise comes from the machine's throughput with many runs at once, which the printed figure includes, and not from the circuit. At the throughput of the 48704d9 run the present benches would still take about 200 minutes.
+With eight runs at a time each run takes longer than alone: capture at tt took 1124 s with two other runs beside it and 1310 s in CI, and transfer at tt 975 s and 1235 s.
+
+## Single runs with few others beside them
+
+To find what a run costs on its own, each bench was run once at tt on commit 3dd57bb with two to seven runs at a time on the 8-core machine (`signoff sim signoff/holdbank.toml BENCH --corner tt --samples 0`):
+
+| Bench | Seconds at tt | Runs in CI | Minutes in CI at that rate |
+|---|---|---|---|
+| capture | 1124 | 5 | 94 |
+| lock | 1063 | 5 | 89 |
+| transfer | 975 | 5 | 81 |
+| readout | 548 | 5 | 46 |
+| pedestal | 238 | 10 | 40 |
+| skew | 158 | 15 | 40 |
+| bandwidth | 105 | 10 | 18 |
+
+That is about 410 minutes before any cut, so most of the 567 minutes of the sign-off run of commit 306488a was the circuit and not the load. In the first 1.95 us of the transfer bench at tt, ngspice took 10,034 steps and 47,180 iterations, and three quarters of the time went to loading the devices. About 85% of the steps fall within a few nanoseconds of an edge of the host's logic, the read clock or the amplifier's switches, where the truncation error control at `reltol=1e-4` and `trtol=1` (see the note on integration tolerance) holds the step near 5 to 10 ps. A read cycle costs about 450 steps and a burst about 1,000, so the cost follows the number of reads and pairs that the rows need, at each corner and sample.
+
+## Attempts
+
+Each was run at tt on commit 3dd57bb, and its figures were compared with the same deck before the change.
+
+| Change | Bench | Time | Figures | Kept |
+|---|---|---|---|---|
+| 10 ns maximum step in place of 1 ns, so quiet stretches pass in few steps | lock | 36,624 steps in place of 40,537 | fs_ghz 1.00432 against 1.00439, lock_error_ps -20.2 against -21.6 | yes, in lock, capture, pedestal and transfer |
+| the same | transfer, first 1.95 us | 8,763 steps in place of 10,034, 9% less time | every read value within 14 uV | yes |
+| `reltol=1e-3` in place of `1e-4` | lock | 15,034 steps, about half the time | fs_ghz 1.00122 against 1.00439, lock_error_ps -0.3 against -21.6: the servo's charge is not resolved | no |
+| device bypass (`bypass=1`) | lock | about a fifth less time than the same deck without it | fs_ghz 1.00441 against 1.00432, lock_error_ps -20.5 against -20.2 | yes, in lock only |
+| the same | transfer, first 1.95 us | 143 s in place of 237 s | read values moved by up to 0.33 mV | no |
+| tight tolerances, steps from truncation error with a 1 ns maximum in place of a fixed 10 ps step | skew | 2,590 steps in place of about 10,000, 87 s in place of 158 s | skew_rms_ps 46.65 against 47.39, and 47.17 with a 2 ps step | yes |
+| tight tolerances with KLU and a 1 ns maximum step in place of the default tolerances with a fixed 100 ps step | readout | 239 s in place of 548 s | settle_ns 28.47 against 28.19; the long-reset references moved by 12 mV, and the tight tolerances with a 100 ps step agree with the new deck within 0.2 mV | yes |
+
+The kept changes take roughly a fifth to a quarter from lock, 10% from capture, transfer and pedestal, half from skew and more than half from readout, which leaves the estimate near 330 minutes at the rates above. The rows keep every corner and sample.
 
 ## Open
 
-The figure is over the limit. Beyond the two demonstrations that left CI for make targets (the fixed-bias search and the smaller cell), no bench has been shortened. The capture bench must keep its lock from enable, which its rows name. These are cuts that keep every row's corners and samples and have not been tried:
-
-- The lock bench spends 4 us in an idle gap at a 1 ns step to show the droop after a gap.
-- The transfer bench captures five DC levels and a ramp, each with 17 reads at the readout rate of 10 MHz.
+The figure is still about twice the limit. The cuts left would weaken a check or the accuracy that the cell figures need: fewer input levels in the transfer bench, fewer pairs after lock in the lock bench (each of the dropped, early and gapped pairs is part of fs_ghz), a looser tolerance on the servo or the cells, or the schematic of the array in place of its extracted layout. None was made. The capture bench must keep its lock from enable, which its rows name.

@@ -49,3 +49,5 @@ The `lock` bench prints `trim_lsb_pct`, the largest step of T between two adjace
 | 2 | nfet 0.47/2 | `lock`, tt and ss_m40 | 5.77 (tt), 4.29 (ss_m40) |
 
 The largest step is always at code 0, where the line current is smallest. More base current would shrink it, but tt already needs code 2 to reach 1 ns, so the base current cannot rise without losing the bottom of the range at tt. The LSB was cut by 6% instead, which keeps ss_m40 (code 14 in attempt 1) inside the range.
+
+The base and the trim unit were resized in commit b273627 (base 3.16/1, unit 0.47/1.55), so that code 0 reaches 1 ns at ff, 1.62 V, 105 C; see the note on the trim range.

@@ -1,6 +1,6 @@
 # Delay chain skew under mismatch
 
-The `skew` bench runs the chain at code 2 (the code the `lock` bench finds at tt) with vctrl at vb, loaded by the sampling array, and fits a straight line through the 16 falling edges of the write lines at half the supply. `skew_rms_ps` is the rms residual about that line. The specification's stretch row asks for at most 10 ps over 10 fixed-seed samples at tt.
+The `skew` bench runs the chain at code 2 (the code the `lock` bench found at tt; code 4 since the trim range moved in commit b273627) with vctrl at vb, loaded by the sampling array, and fits a straight line through the 16 falling edges of the write lines at half the supply. `skew_rms_ps` is the rms residual about that line. The specification's stretch row asks for at most 10 ps over 10 fixed-seed samples at tt.
 
 ## Result before the steered element
 
