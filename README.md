@@ -36,7 +36,7 @@ The figures below are from the sign-off run of `make test` on a clean clone of c
 | Sampling skew under mismatch (stretch) | at most 10 ps | 64.3 ps, missed | | tt sample 7 | 23.5 to 64.3 | sign-off run of b273627 |
 | Model agreement, SNDR (stretch), logic bench, reset test, flow | | not built yet | | | | |
 
-Every row above is on the extracted array. The power figure leaves out the sequencer's flip-flops, which run as RTL in Icarus, and keeps their kit output buffers. In the capture runs every corner gave 16 read pulses, and the fitted amplitude was 1.9% to 2.6% under that of the written sine: the read gain is about 0.984 (transfer, tt), 1.6% under one, because the unselected bottom plates still couple a little to the read bus (see the notes on the read bus coupling and on the read switch). Cell 1 and cells 2 to 16 have the same gain within 0.02% at every corner. The held samples run at 0.9972 to 0.9987 of the write-line rate, so the rate of the user's samples is within 1% of 1 GS/s at every corner (worst 0.9897 GS/s at ss_m40, from 0.99096 times 0.99874).
+Every row above is on the extracted array. The power figure leaves out the sequencer's flip-flops, which run as RTL in Icarus, and keeps their kit output buffers. In the capture runs every corner gave 16 read pulses, and the fitted amplitude was 1.9% to 2.6% under that of the written sine: the read gain is about 0.984 (transfer, tt), 1.6% under one, because the unselected bottom plates still couple a little to the read bus (see the notes on the read bus coupling and on the read switch). Cell 1 and cells 2 to 16 have the same gain within 0.02% at every corner. The held samples run at 0.9972 to 0.9987 of the write-line rate, so the rate of the user's samples is within the 2% of the f_s row at every corner (worst 0.9897 GS/s at ss_m40, from 0.99096 times 0.99874, 1.03% under 1 GS/s).
 
 The design targets of the review of the first cut are met, except three. The phase margin is 64.9 deg at ff_105 against a 65 deg target; the systematic skew misses its 5 ps stretch row, because the steered chain element that met it is not in the design; and the held samples run at 0.9897 GS/s at ss_m40 (0.99096 locked times 0.99874), 1.03% under 1 GS/s against the 1% target, since the trim change of commit b273627 left the locked rate there 0.1 points lower (0.9917 on commit 306488a). The write lines are within 1% at every locked corner, the bandwidth is 1305 MHz at ss_m40 (600 MHz target), settling is at most 33.6 ns (50 ns target), and the power at tt is 1.03 mW (1.2 mW target).
 
