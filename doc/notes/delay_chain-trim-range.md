@@ -37,4 +37,12 @@ The base current falls from 3.8/1 to 3.16/1 (about 16 uA) and each trim unit ris
 
 The crossing ff_105_1v62 now locks, with its search residual about 1% of 16 ns, far inside the 1.95 ns bound. Before the change the five corners gave 0.9917 to 1.0049 GS/s, and ss_m40_lowrc gave 0.9927; both ends now sit about 0.1 points further out, and the worst, ss_m40_lowrc, keeps 0.9% to the row. At tt the search now ends at code 4, so the skew bench holds code 4. The chain's power during calibration at tt went from 148.9 uW (`lock` at tt on commit 3dd57bb) to 148.5 uW.
 
-The trim search against the fixed-bias reference chain (`make lock-search`) was started at tt, ss_m40, ff_105_1v62 and ss_m40_1v98 before the change and stopped at its 30 minute time-out with seven other runs on the machine, so it gave no figures, and it was not run after the change. The trim LSB is therefore not measured on the new sizes; estimated from the fit above, it is about 11% at code 0 at ff_105_1v62 and about 7% near code 4 at tt, against the plan's 6%. The search keeps the highest code whose chain is not early, so its residual lies between zero and one LSB on the slow side, and the servo takes it up as long as it stays inside the pulse bound at that corner.
+The trim search against the fixed-bias reference chain (`make lock-search`) was started at tt, ss_m40, ff_105_1v62 and ss_m40_1v98 before the change and stopped at its 30 minute time-out with seven other runs on the machine, so it gave no figures. After the change it ran at three corners with only those three runs on the machine (`signoff sim signoff/holdbank.toml lock_search --corner tt,ss_m40` and `signoff sim sweeps/crossed.toml lock_search --corner ff_105_1v62`, commit 3f7aae9):
+
+| Corner | search_mismatches | trim_code (fixed_code) | trim_lsb_pct, largest step | trim_lsb_found_pct | period_code0_ps | period_code15_ps |
+|---|---|---|---|---|---|---|
+| tt | 0 | 4 (4) | 7.89 | 6.48 | 1324.5 | 572.0 |
+| ss_m40 | 0 | 13 (13) | 5.80 | 3.28 | 1793.4 | 953.6 |
+| ff_105_1v62 | 0 | 0 (0) | 10.06 | 10.06 | 1014.4 | 367.4 |
+
+The search decides every bit as the fixed-bias reference does. The largest step, at code 0, is 7.9% at tt and 10.1% at ff_105_1v62, against the plan's 6%. The search keeps the highest code whose chain is not early, so its residual lies between zero and one step on the slow side, at most 1.6 ns at ff_105_1v62 against a 1.95 ns bound there; at that crossing code 0 itself sits 1.4% slow, so the servo takes up 0.23 ns. `lock_search` was not run at ss_m40_1v98 or at the other corners after the change.
