@@ -57,7 +57,7 @@ These are targets of the plan, not rows of the specification, and each has a des
 | Amplifier slew rate | at least 100 V/us | 63 to 73 V/us | readout_amp-readout-settling |
 | Amplifier and bias power at tt | 0.65 mW | 0.74 mW | readout_amp-power |
 | Servo gain per pair | 0.2 to 0.8 | 0.95 at ff_105 | delay_chain-lock-bench |
-| Trim LSB | at most 6% of T | 7.9% at tt and 10.1% at ff_105_1v62, both at code 0 (`lock_search`, commit 3f7aae9) | delay_chain-trim-range |
+| Trim LSB | at most 6% of T | largest step 7.9% at tt and 10.1% at ff_105_1v62 (`lock_search`, commit 3f7aae9) | delay_chain-trim-range |
 | Element delay spread under mismatch | 1% rms | about 3% rms | delay_chain-skew |
 
 ## What you need

@@ -45,4 +45,4 @@ The trim search against the fixed-bias reference chain (`make lock-search`) was 
 | ss_m40 | 0 | 13 (13) | 5.80 | 3.28 | 1793.4 | 953.6 |
 | ff_105_1v62 | 0 | 0 (0) | 10.06 | 10.06 | 1014.4 | 367.4 |
 
-The search decides every bit as the fixed-bias reference does. The largest step, at code 0, is 7.9% at tt and 10.1% at ff_105_1v62, against the plan's 6%. The search keeps the highest code whose chain is not early, so its residual lies between zero and one step on the slow side, at most 1.6 ns at ff_105_1v62 against a 1.95 ns bound there; at that crossing code 0 itself sits 1.4% slow, so the servo takes up 0.23 ns. `lock_search` was not run at ss_m40_1v98 or at the other corners after the change.
+The search decides every bit as the fixed-bias reference does. The largest step between two codes is 7.9% at tt and 10.1% at ff_105_1v62, against the plan's 6%. The search keeps the highest code whose chain is not early, so its residual lies between zero and one step on the slow side, at most 1.6 ns at ff_105_1v62 against a 1.95 ns bound there; at that crossing code 0 itself sits 1.4% slow, so the servo takes up 0.23 ns. `lock_search` was not run at ss_m40_1v98 or at the other corners after the change.
