@@ -40,7 +40,7 @@ Every row above is on the extracted array. The power figure leaves out the seque
 
 The design targets of the review of the first cut are met, except three. The phase margin is 64.9 deg at ff_105 against a 65 deg target; the systematic skew misses its 5 ps stretch row, because the steered chain element that met it is not in the design; and the held samples run at 0.9897 GS/s at ss_m40 (0.99096 locked times 0.99874), 1.03% under 1 GS/s against the 1% target, since the trim change of commit b273627 left the locked rate there 0.1 points lower (0.9917 on commit 306488a). The write lines are within 1% at every locked corner, the bandwidth is 1305 MHz at ss_m40 (600 MHz target), settling is at most 33.6 ns (50 ns target), and the power at tt is 1.03 mW (1.2 mW target).
 
-The crossed corners are in the note on crossed corners. The lock failed at ff, 1.62 V and 105 C on commit 306488a, where the trim range ended with the chain 17% fast and the bounded pump discarded every pair. Commit b273627 moves the trim range (see the note on the trim range), and the lock bench then gave 1.0063 GS/s worst at that crossing, at code 0.
+The crossed corners are in the note on crossed corners. The lock failed at ff, 1.62 V and 105 C on commit 306488a, where the trim range ended with the chain 17% fast and the bounded pump discarded every pair. Commit b273627 moves the trim range (see the note on the trim range), and the lock bench then gave 1.0063 GS/s worst at that crossing, at code 0 (`lock` at ff_105_1v62 of `sweeps/crossed.toml`, working tree of commit b273627, extracted array and chain schematic).
 
 ![50 MHz capture at tt](doc/capture.png)
 
@@ -57,7 +57,7 @@ These are targets of the plan, not rows of the specification, and each has a des
 | Amplifier slew rate | at least 100 V/us | 63 to 73 V/us | readout_amp-readout-settling |
 | Amplifier and bias power at tt | 0.65 mW | 0.74 mW | readout_amp-power |
 | Servo gain per pair | 0.2 to 0.8 | 0.95 at ff_105 | delay_chain-lock-bench |
-| Trim LSB | at most 6% of T | largest step 7.9% at tt and 10.1% at ff_105_1v62 (`lock_search`, commit 3f7aae9) | delay_chain-trim-range |
+| Trim LSB | at most 6% of T | largest step 7.9% at tt and 10.1% at ff_105_1v62 (`lock_search` on the chain schematic, commit 3f7aae9) | delay_chain-trim-range |
 | Element delay spread under mismatch | 1% rms | about 3% rms | delay_chain-skew |
 
 ## What you need
@@ -117,8 +117,8 @@ The held samples sit below the input, because every write switch and the couplin
 |---|---|---|
 | sampling_array | xschem leaf `xschem/sampling_array.sch`, Magic layout `layout/sampling_array.tcl` | 16 cells of a 50 fF cap_mim_m3_1, a 7/0.15 um write switch and a T read switch (two 1.3/0.15 um in series, the middle node held on vc by a 0.42/0.15 um shunt while the cell is idle), one row at an 8 um pitch with a dummy at each end, the read bus below the switches; M_in (native NMOS 20/0.5 with an LVT transmission gate, and a bootstrapped native NMOS 100/0.5 with a 1.25 pF boost capacitor); M_out; break-before-make of the two; 16 read-line AND gates; write line 16 buffered for the boost window, its copy run beside cell 16 as the next write line |
 | readout_amp | xschem leaf `xschem/readout_amp.sch` | two-stage Miller OTA with an LVT PMOS input pair and a poly nulling resistor; reset switch with a charge-cancelling dummy; rst and rd_en non-overlap generator with RC delays; ptr_clk gate; master bias diode |
-| delay_chain | xschem leaf `xschem/delay_chain.sch` | polarity gates and wr_en gates with matched A_in and A_ref buffers; a lead element (four times an element, loaded by four write-switch gates at vc) in each path; 16 five-transistor starved elements and a dummy; 4-bit trim (base 3.16/1 and binary units of 0.47/1.55, so that code 0 is slower than 1 ns at ff, 1.62 V, 105 C and code 15 faster at ss_m40) and vctrl bias generator |
-| phase_detector | xschem leaf `xschem/phase_detector.sch` | edge latches cleared by A_in, tap and ref both taken on their falling edges; early mutex; charge pump whose pulses end at the earlier of the normal reset and a bound of about 3 ns at tt (1.95 to 4.64 ns over the corners and crossings, printed by `pd_lone`), with idle current steered into a dump follower of vctrl; pump capacitor shared onto C_s (four times C_p) only after a complete pair; restore and precharge switches |
+| delay_chain | xschem leaf `xschem/delay_chain.sch` | polarity gates and wr_en gates with matched A_in and A_ref buffers; a lead element (four times an element, loaded by four write-switch gates at vc) in each path; 16 five-transistor starved elements and a dummy; 4-bit trim (base 3.16/1 and binary units of 0.47/1.55, so that code 0 is slower than 1 ns at ff, 1.62 V, 105 C and code 15 faster at ss_m40: 1014 ps and 954 ps in `lock_search` on the chain schematic, commit 3f7aae9) and vctrl bias generator |
+| phase_detector | xschem leaf `xschem/phase_detector.sch` | edge latches cleared by A_in, tap and ref both taken on their falling edges; early mutex; charge pump whose pulses end at the earlier of the normal reset and a bound of about 3 ns at tt (1.95 to 4.64 ns over the corners and crossings, `pd_lone` on the phase_detector schematic, which commit b273627 leaves as it was), with idle current steered into a dump follower of vctrl; pump capacitor shared onto C_s (four times C_p) only after a complete pair; restore and precharge switches |
 | sequencer | SystemVerilog `rtl/sequencer.sv` | trim search, handover, lock count, read mode and pointer |
 | holdbank | SPICE `design/holdbank.spice` | the four leaves, and the sequencer in d_cosim with a sky130_fd_sc_hd buffer on each output (`design/sequencer.spice`) |
 

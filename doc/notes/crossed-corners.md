@@ -36,7 +36,7 @@ No block stopped working and no row was missed at any crossing, so no crossing i
 
 ## Results after the repairs
 
-The crossings were run again on the repaired design: both lead elements, the bounded pump, the bootstrapped input switch and the drawn array with its read bus below the switches, simulated from its extracted layout. The figures are from `signoff sim sweeps/crossed.toml bandwidth skew pd_lone lock` on commit 99fac6a with the crossed configuration of commit 7e33e69. The T read switch came after this run, and it does not change these benches. The lock runs of that sweep were stopped before they finished, to leave the machine to the sign-off run. The lock bench was then run alone at the three crossings that the detector's static offset and the first cut point to, and amp_loop at every crossing, on commit 306488a, which has the T read switch (`signoff sim sweeps/crossed.toml lock --corner CROSSING` and `... amp_loop`). The lock bench was not run after the repairs at the other six crossings, and readout not at any.
+The crossings were run again on the repaired design: both lead elements, the bounded pump, the bootstrapped input switch and the drawn array with its read bus below the switches, simulated from its extracted layout. The figures are from `signoff sim sweeps/crossed.toml bandwidth skew pd_lone lock` on commit 99fac6a with the crossed configuration of commit 7e33e69. The T read switch came after this run, and it does not change these benches. The lock runs of that sweep were stopped before they finished, to leave the machine to the sign-off run. The lock bench was then run alone at the three crossings that the detector's static offset and the first cut point to, and amp_loop at every crossing, on commit 306488a, which has the T read switch (`signoff sim sweeps/crossed.toml lock --corner CROSSING` and `... amp_loop`). The lock bench was not run after the repairs at the other six crossings, and readout not at any; both were run after the trim change (the last section).
 
 | Crossing | bw_mhz | Cell 1 lag change (ps) | skew_rms_ps, no mismatch | period_ps at code 2 | Detector gain (mV/ns) | Detector static offset (ps) |
 |---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ On commit 306488a, ff_105_1v62 failed. The trim search ended at code 0, the slow
 
 ## Pulse bound and trim range
 
-The `pd_lone` bench now prints the detector's pulse bound, the time from a latch setting to its time-out. On commit 3dd57bb with that measure (`signoff sim sweeps/crossed.toml pd_lone` and `signoff sim signoff/holdbank.toml pd_lone`):
+The `pd_lone` bench now prints the detector's pulse bound, the time from a latch setting to its time-out. On the phase_detector schematic of commit 3dd57bb, which commit b273627 leaves as it was, with that measure (`signoff sim sweeps/crossed.toml pd_lone` and `signoff sim signoff/holdbank.toml pd_lone`):
 
 | Corner or crossing | bound_tap_ns | bound_ref_ns | static_ps | lone_ref_mv |
 |---|---|---|---|---|
