@@ -53,4 +53,4 @@ The kept changes take roughly a fifth to a quarter from lock, 10% from capture, 
 
 ## Open
 
-The figure is still about twice the limit. The cuts left would weaken a check or the accuracy that the cell figures need: fewer input levels in the transfer bench, fewer pairs after lock in the lock bench (each of the dropped, early and gapped pairs is part of fs_ghz), a looser tolerance on the servo or the cells, or the schematic of the array in place of its extracted layout. None was made. The capture bench must keep its lock from enable, which its rows name.
+The printed figure is still almost three times the limit, and the estimate at the rates of single runs more than twice. The cuts left would weaken a check or the accuracy that the cell figures need: fewer input levels in the transfer bench, fewer pairs after lock in the lock bench (each of the dropped, early and gapped pairs is part of fs_ghz), a looser tolerance on the servo or the cells, or the schematic of the array in place of its extracted layout. None was made. The capture bench must keep its lock from enable, which its rows name.
