@@ -11,6 +11,7 @@ from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).parent))
 from waves import MeasureError, crossings, read_log_values, read_wrdata, value_at, wrap  # noqa: E402
+import lock_edges  # noqa: E402
 
 CELLS = 16
 SAMPLE_DELAY = 75e-9        # out is sampled this long after each falling edge of rd_clk
@@ -97,6 +98,11 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise MeasureError("SIGNOFF_VDD is not set")
+    print("capture: reading the lock waveforms", file=sys.stderr)
+    try:
+        lock = lock_edges.measure(lock_edges.read_waves(folder / lock_edges.WAVES), vdd)
+    except lock_edges.WaveError as error:
+        raise MeasureError(f"lock: {error}") from None
     print("capture: reading the readout waveforms", file=sys.stderr)
     waves = read_wrdata(folder / "readout.txt")
     logged = read_log_values(folder / "run.log")
@@ -116,6 +122,7 @@ def main():
     fit = fit_sine(values, frequency * 1e-9)
     amplitude_error, phase_error, misses = judge_fit(fit, logged["sine_amp"], written_phase)
 
+    lock_edges.report(lock)
     for index, value in enumerate(values, 1):
         print(f"cell{index}_v = {value:.6f}")
     print(f"read_pulses = {pulses}")

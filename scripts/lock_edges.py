@@ -259,6 +259,15 @@ def measure_search(waves, vdd):
     }
 
 
+def report(figures):
+    """Print each figure as name = value, and say which could not be measured."""
+    for name, value in figures.items():
+        if value is None:
+            print(f"lock_edges: {name} not measurable", file=sys.stderr)
+        else:
+            print(f"{name} = {value:.6g}")
+
+
 def main(argv):
     search = "--search" in argv[1:]
     paths = [arg for arg in argv[1:] if arg != "--search"]
@@ -270,11 +279,7 @@ def main(argv):
     except WaveError as error:
         print(f"lock_edges: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if value is None:
-            print(f"lock_edges: {name} not measurable", file=sys.stderr)
-        else:
-            print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 
