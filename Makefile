@@ -4,6 +4,9 @@ LEAVES := sampling_array readout_amp delay_chain phase_detector
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
+# run the scripts with the pinned packages of build/venv, which make setup installs
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+
 .PHONY: all setup netlists schematic-compare rtl test signoff capture clean lock-search small-cap crossed lead-mismatch layout layout-png
 
 all: netlists rtl layout
@@ -48,12 +51,18 @@ capture: setup all
 clean:
 	rm -rf build
 
-# compile the sequencer for d_cosim
-rtl: build/rtl/sequencer.vvp
+# compile the sequencer for d_cosim, and check that ngspice can run it in Icarus
+rtl: build/rtl/sequencer.vvp build/rtl/cosim_check.log
 
 build/rtl/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/cosim_check.log: build/rtl/sequencer.vvp tools/cosim_check.sp
+	ngspice -b tools/cosim_check.sp > $@.tmp 2>&1 || true
+	@grep -Eq '^cosim_wr_en_v = 1\.8' $@.tmp && grep -Eq '^cosim_trim3_v = 1\.8' $@.tmp || \
+	  { cat $@.tmp; echo "rtl: ngspice's d_cosim did not run the sequencer in Icarus (it needs ivlng.so and ivlng.vpi beside ngspice's code models)" >&2; exit 1; }
+	@mv $@.tmp $@
 
 # array with a smaller cell 16, for the transfer bench
 netlists: build/xschem/sampling_array_small.spice
