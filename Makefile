@@ -94,3 +94,23 @@ lead-mismatch: all
 	@mkdir -p build/sweeps
 	signoff sim sweeps/lead_mismatch.toml lead_paths --corner tt --samples 10 > build/sweeps/$@.txt 2>&1; \
 	status=$$?; cat build/sweeps/$@.txt; exit $$status
+
+# ---------------------------------------------------------------------------
+# Sequencer logic bench
+
+# run the testbench and the reset test at RTL and on a gate netlist
+# The routed netlist comes from the flow. Give LOGIC_NETLIST=build/logic/sequencer.yosys.v to
+# use a plain Yosys netlist before the flow has run.
+LOGIC_NETLIST ?= build/flow/sequencer.routed.v
+TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: logic
+logic: $(filter build/logic/%,$(LOGIC_NETLIST))
+	bash scripts/logic_bench.sh $(LOGIC_NETLIST)
+
+# synthesise the sequencer with Yosys
+build/logic/sequencer.yosys.v: rtl/sequencer.sv
+	@mkdir -p build/logic
+	yosys -q -l build/logic/yosys.log -p "read_slang $<; synth -top sequencer -flatten; \
+		dfflibmap -liberty $(TT_LIB); abc -liberty $(TT_LIB) -dont_use sky130_fd_sc_hd__lpflow_*; \
+		opt_clean -purge; write_verilog -noattr $@"
