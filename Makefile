@@ -94,3 +94,14 @@ lead-mismatch: all
 	@mkdir -p build/sweeps
 	signoff sim sweeps/lead_mismatch.toml lead_paths --corner tt --samples 10 > build/sweeps/$@.txt 2>&1; \
 	status=$$?; cat build/sweeps/$@.txt; exit $$status
+
+# ---------------------------------------------------------------------------
+# sequencer through the stock OpenROAD flow on sky130hd
+# The flow/ folder holds its constraints, so the target must be phony.
+.PHONY: flow
+all: flow
+
+flow: build/flow/sequencer.routed.v
+
+build/flow/sequencer.routed.v: rtl/sequencer.sv flow/config.mk flow/sequencer.sdc scripts/flow.sh
+	bash scripts/flow.sh

@@ -13,7 +13,7 @@ if [ ${#missing[@]} -gt 0 ]; then
     apt-get update -q
     apt-get install -y -q "${missing[@]}"
 fi
-for tool in ngspice xschem iverilog magic netgen klayout signoff; do
+for tool in ngspice xschem iverilog magic netgen klayout yosys openroad signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH; the chip machine image provides it" >&2; exit 1; }
 done
 

@@ -34,9 +34,12 @@ The figures below are from the sign-off run of `make test` on a clean clone of c
 | Held-sample rate over write-line rate (own row) | 0.99 to 1.01 | 0.9972 | 0.72% | fs_105 | 0.9972 to 0.9987 | sign-off run of b273627 |
 | Systematic skew, no mismatch (own stretch row) | at most 5 ps | 50.0 ps, missed | | fs_105 | 31.4 to 50.0 | sign-off run of b273627 |
 | Sampling skew under mismatch (stretch) | at most 10 ps | 64.3 ps, missed | | tt sample 7 | 23.5 to 64.3 | sign-off run of b273627 |
-| Model agreement, SNDR (stretch), logic bench, reset test, flow | | not built yet | | | | |
+| Sequencer setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.773 ns | 0.773 ns | slow | 0.773 to 1.735 | `make flow` and the flow bench |
+| Sequencer hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.145 ns | 0.145 ns | fast | 0.145 to 0.669 | `make flow` and the flow bench |
+| Sequencer detailed-route violations | 0 | 0 | | | | `make flow` and the flow bench |
+| Model agreement, SNDR (stretch), logic bench, reset test | | not built yet | | | | |
 
-Every row above is on the extracted array. The power figure leaves out the sequencer's flip-flops, which run as RTL in Icarus, and keeps their kit output buffers. In the capture runs every corner gave 16 read pulses, and the fitted amplitude was 1.9% to 2.6% under that of the written sine: the read gain is about 0.984 (transfer, tt), 1.6% under one, because the unselected bottom plates still couple a little to the read bus (see the notes on the read bus coupling and on the read switch). Cell 1 and cells 2 to 16 have the same gain within 0.02% at every corner. The held samples run at 0.9972 to 0.9987 of the write-line rate, so the rate of the user's samples is within the 2% of the f_s row at every corner (worst 0.9897 GS/s at ss_m40, from 0.99096 times 0.99874, 1.03% under 1 GS/s).
+Every analog row above is on the extracted array. The sequencer's rows come from its routed layout (see the note on the sequencer flow), and were run on the working tree that added the flow, not in the sign-off run of b273627. The power figure leaves out the sequencer's flip-flops, which run as RTL in Icarus, and keeps their kit output buffers. In the capture runs every corner gave 16 read pulses, and the fitted amplitude was 1.9% to 2.6% under that of the written sine: the read gain is about 0.984 (transfer, tt), 1.6% under one, because the unselected bottom plates still couple a little to the read bus (see the notes on the read bus coupling and on the read switch). Cell 1 and cells 2 to 16 have the same gain within 0.02% at every corner. The held samples run at 0.9972 to 0.9987 of the write-line rate, so the rate of the user's samples is within the 2% of the f_s row at every corner (worst 0.9897 GS/s at ss_m40, from 0.99096 times 0.99874, 1.03% under 1 GS/s).
 
 The design targets of the review of the first cut are met, except three. The phase margin is 64.9 deg at ff_105 against a 65 deg target; the systematic skew misses its 5 ps stretch row, because the steered chain element that met it is not in the design; and the held samples run at 0.9897 GS/s at ss_m40 (0.99096 locked times 0.99874), 1.03% under 1 GS/s against the 1% target, since the trim change of commit b273627 left the locked rate there 0.1 points lower (0.9917 on commit 306488a). The write lines are within 1% at every locked corner, the bandwidth is 1305 MHz at ss_m40 (600 MHz target), settling is at most 33.6 ns (50 ns target), and the power at tt is 1.03 mW (1.2 mW target).
 
@@ -62,14 +65,15 @@ These are targets of the plan, not rows of the specification, and each has a des
 
 ## What you need
 
-The project runs on the `chip` machine image, which provides ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. It needs `signoff`, the project's sign-off command, installed on that image. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has passed everything except the items listed in `signoff/pending`.
+The project runs on the `chip` machine image, which provides ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`. It needs `signoff`, the project's sign-off command, installed on that image. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has passed everything except the items listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine (Python packages from PyPI and the folder that xschem needs in your home directory):
 
 | Command | What it does |
 |---|---|
 | `make capture` | builds the netlists and the sequencer, runs the whole channel at the typical corner (lock from enable, a 50 MHz capture and 17 reads), and writes `build/capture.png`, the 16 read samples over the input waveform |
-| `make test` | builds everything (netlists, the sequencer, the array layout), runs the pytest suite, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and the simulation time of each bench |
+| `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd into `build/flow` (about 3 minutes on 2 cores) and copies the routed netlist to `build/flow/sequencer.routed.v` |
+| `make test` | builds everything (netlists, the sequencer and its routed layout, the array layout), runs the pytest suite, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and the simulation time of each bench |
 
 Longer runs are make targets kept out of CI, and their results are recorded in `doc/notes/`:
 
@@ -126,7 +130,7 @@ Every leaf is drawn in xschem, with symbols for the sampling cell, the chain ele
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`, listed in the fragments `benches/*.toml` that the configurations include. `signoff/holdbank.toml` holds every locked row on the whole channel, with the array simulated from its extracted layout. `signoff/sampling_array.toml` signs off the drawn array alone (DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction and the bandwidth row). Figures that need more than a `.meas` are computed by scripts in `scripts/`, each tested in `tests/`.
+Every bench but flow is a plain ngspice deck in `benches/`, listed in the fragments `benches/*.toml` that the configurations include. `signoff/holdbank.toml` holds every locked row on the whole channel, with the array simulated from its extracted layout. `signoff/sampling_array.toml` signs off the drawn array alone (DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction and the bandwidth row). Figures that need more than a `.meas` are computed by scripts in `scripts/`, each tested in `tests/`.
 
 | Bench | Circuit | Figures |
 |---|---|---|
@@ -138,9 +142,10 @@ Every bench is a plain ngspice deck in `benches/`, listed in the fragments `benc
 | readout | array and amplifier into 2 pF; each extreme read after a long reset and after the other extreme | settle_ns, slew_ns, tau_ns |
 | amp_loop | amplifier with its real feedback in reset and in read (out at 0.65 V and 1.28 V), 2 pF | phase_margin_deg, crossover and margin of each, follower loop gain, read-mode amplifier gain at both ends |
 | skew | chain at a fixed vctrl with the array as load, 10 mismatch samples at tt and one run without mismatch at every corner | skew_rms_ps |
+| flow | command bench on the sequencer's routed layout from `make flow`, timed again in OpenROAD at the slow and the fast corner apart, with no analog corner | setup_slack_ns, hold_slack_ns (worst of both corners), route_violations |
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its best figure, and every part of the specification that is not built yet: the behavioural model, the sequencer's logic bench, reset test and OpenROAD flow, and the faults that go with them. It also lists the two skew stretch rows, and the bandwidth row of the drawn array's own sign-off, whose bench holds the array with the readout amplifier's schematic. CI prints it after every sign-off run.
+`signoff/pending` lists every row that is not met, with its best figure, and every part of the specification that is not built yet: the behavioural model, the sequencer's logic bench and reset test, and the faults that go with them. It also lists the two skew stretch rows, and the bandwidth row of the drawn array's own sign-off, whose bench holds the array with the readout amplifier's schematic. CI prints it after every sign-off run.
 
 One item is open outside that list: the whole CI takes far more than the 150 minutes of single-thread simulation time that a 2-core CI machine allows (see Benches and the note on CI time).
