@@ -28,7 +28,7 @@ The flow repairs and reports at two corners at once (CORNERS = slow fast), with 
 | hold_slack_ns | 0.669 | 0.145 | 0.145 | at least 0 |
 | route_violations | | | 0 | at most 0 |
 
-The worst setup path is the crossing of read_mode into the trim registers, against its 4 ns bound. The worst path against a clock is early into trim, with 1.26 ns at the slow corner. The worst hold path is the feedback of cp_en onto itself at the fast corner. These figures are from `make flow` and the bench (`signoff sim signoff/holdbank.toml flow --corner tt`) on the working tree of the commit that added the flow, and two runs of the flow gave the same netlist and figures. The flow took 171 to 216 s with 2 cores on an 8-core machine, of which pin access in global and detailed routing took about 70 s. The bench takes 3 s.
+The worst setup path is the crossing of read_mode into the trim registers, against its 4 ns bound. The worst path against a clock is early into trim, with 1.26 ns at the slow corner. The worst hold path is the feedback of cp_en onto itself at the fast corner. These figures are from `make flow` and the bench (`signoff sim signoff/holdbank.toml flow --corner tt`) on a clean clone of commit 2e2e803 with an empty HOME, and the flow in the work tree gave the same routed netlist. The flow took 157 to 216 s with 2 cores on an 8-core machine, of which pin access in global and detailed routing took about 70 s. The bench takes 3 s.
 
 ## Crossings in the RTL
 
