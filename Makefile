@@ -104,9 +104,6 @@ lead-mismatch: all
 	signoff sim sweeps/lead_mismatch.toml lead_paths --corner tt --samples 10 > build/sweeps/$@.txt 2>&1; \
 	status=$$?; cat build/sweeps/$@.txt; exit $$status
 
-# ---------------------------------------------------------------------------
-# Sequencer logic bench
-
 # run the testbench and the reset test at RTL and on a gate netlist
 # The routed netlist comes from the flow. Give LOGIC_NETLIST=build/logic/sequencer.yosys.v to
 # use a plain Yosys netlist before the flow has run.
@@ -123,3 +120,13 @@ build/logic/sequencer.yosys.v: rtl/sequencer.sv
 	yosys -q -l build/logic/yosys.log -p "read_slang $<; synth -top sequencer -flatten; \
 		dfflibmap -liberty $(TT_LIB); abc -liberty $(TT_LIB) -dont_use sky130_fd_sc_hd__lpflow_*; \
 		opt_clean -purge; write_verilog -noattr $@"
+
+# sequencer through the stock OpenROAD flow on sky130hd
+# The flow/ folder holds its constraints, so the target must be phony.
+.PHONY: flow
+all: flow
+
+flow: build/flow/sequencer.routed.v
+
+build/flow/sequencer.routed.v: rtl/sequencer.sv flow/config.mk flow/sequencer.sdc scripts/flow.sh
+	bash scripts/flow.sh
