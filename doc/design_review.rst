@@ -61,7 +61,7 @@ First review of the plan
      - degrades fs_locked
      - wr_en gates A_in and A_ref; the phase detector is cleared by A_in and pumps only after a
        complete pair.
-     - ``lock`` drops one A_ref after lock_done; ``capture`` sends an A_in during the fifth read
+     - ``capture`` drops one A_ref after lock_done and sends an A_in during the fifth read
    * - R8
      - The SNDR budget left out skew, and the starving devices and bias line were not budgeted.
      - stretch rows, lock_time
@@ -93,7 +93,7 @@ A second reading of the plan found three cases, and each was run or analysed as 
      - degrades fs_locked
      - The longest gap between pairs and a capture is 4 us. After a longer gap the host takes enable
        low and relocks (see C2 below).
-     - ``lock`` stops the pairs for 4 us after lock_done and includes the first pair after the gap in
+     - ``capture`` stops the pairs for 4 us after lock_done and includes the first pair after the gap in
        fs_ghz
    * - S2
      - The read pointer was clocked by raw rd_clk, and a synthesised flip-flop can move it before rd_en
@@ -141,12 +141,12 @@ figures. Four faults were found, and the plan was changed again before any of it
      - blocks fs_locked in use
      - The longest gap is 4 us. After a longer gap the host takes enable low and relocks, which costs
        21 pairs and is covered by the lock_time row.
-     - ``lock`` with a 4 us gap at every corner
+     - ``capture`` with a 4 us gap at every corner
    * - C3
      - The f_s budget still booked 20 ps of droop for 2 us while the gap rule allowed more.
      - degrades fs_locked
      - The budget books 40 ps of droop for a 4 us gap, 220 ps in total against 300 ps.
-     - ``lock`` prints f_s before and after the gap
+     - ``capture`` prints f_s before and after the gap
    * - C4
      - With the sine written at 0.6 rad at cell 1, a readout that is both reversed and inverted lands
        0.28 rad from the written phase and passes.
@@ -197,7 +197,7 @@ cause.
      - blocks fs_locked (0.04% left)
      - A lead element, loaded like a write line, ahead of element 1 and the same element in the A_ref
        path, with the inversion matched between the two paths.
-     - ``lock`` at every corner
+     - ``capture`` at every corner
    * - F3
      - The starving devices sit in triode until their element fires, so each burst pulls vbp down by
        11 mV and bows the intervals by 30.8 ps rms at tt without mismatch.
@@ -212,7 +212,7 @@ cause.
      - degrades fs_locked
      - Bound each pump pulse, steer idle pump current into a node held by a follower of vctrl, and make
        C_s several times C_p.
-     - ``lock`` (pairs after the dropped A_ref and after the gap)
+     - ``capture`` (pairs after the dropped A_ref and after the gap)
    * - F5
      - When a write switch opens its cell stops loading the top bus, so the held samples run slower
        than the write lines that the servo and the f_s row measure.
@@ -300,7 +300,7 @@ cause.
        adds 14 to 38 ps to 16 T over the corners.
      - degrades fs_locked
      - Match the inversion in the two paths.
-     - ``lock`` (lock_error_ps and f_s at every corner)
+     - ``capture`` (lock_error_ps and f_s at every corner)
    * - V4
      - The two lead elements sit in opposite paths, so their mismatch moves 16 T directly, about 29 ps
        rms if they match like the counted elements.
@@ -311,25 +311,25 @@ cause.
      - Recomputed with V3, V4 and F5, the f_s budget comes to 367 ps for held samples against 300 ps.
      - degrades fs_locked
      - V3 and V4 remove most of it, and F5 is measured.
-     - ``lock`` and ``transfer``
+     - ``capture`` and ``transfer``
    * - V6
      - A pump pulse that ends a fixed time after its own start cancels up against dn and removes the
        detector's gain.
      - blocks fs_locked and lock_time if built so
      - Each pulse ends at the earlier of the normal reset and its own start plus about 3 ns.
-     - ``lock``
+     - ``capture``
    * - V7
      - The servo gain spread over the corners (0.23 to 0.95) cannot fit the 0.2 to 0.8 window by the
        pump current alone.
      - minor, the loop is stable below 2
      - The window is 0.2 to 1.0.
-     - ``lock`` prints servo_gain
+     - ``capture`` prints servo_gain
    * - V8
      - A dump node held by a fixed diode stack gives a detector offset that moves with vctrl, 31 to
        110 ps in 16 T.
      - degrades fs_locked
      - The dump node follows vctrl.
-     - ``lock``
+     - ``capture``
    * - V9
      - ss at 1.62 V and 105 C is the weakest corner of M_in (R_in 155 ohm) and was in no corner list.
      - minor
