@@ -67,7 +67,7 @@ These are targets of the plan, not rows of the specification, and each has a des
 
 The project runs on the `chip` machine image, which provides ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`. It needs `signoff`, the project's sign-off command, installed on that image. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has passed everything except the items listed in `signoff/pending`.
 
-Two commands do all the set-up on a fresh machine (Python packages from PyPI and the folder that xschem needs in your home directory):
+`tools/setup.sh` prepares a fresh machine. It installs make, rsync, patch and Python's venv from Debian where they are missing, stops with a message if a tool of the image, the PDK under `$PDK_ROOT` or the flow scripts under `$FLOW_HOME` are missing, installs the pinned Python packages of `requirements.txt` into `build/venv`, from which every script runs, and makes the folder that xschem needs in your home directory. `make` then checks that ngspice's d_cosim can run the compiled sequencer in Icarus. `.ci/run` calls `tools/setup.sh` and then `make test`.
 
 | Command | What it does |
 |---|---|
@@ -79,7 +79,8 @@ Longer runs are make targets kept out of CI, and their results are recorded in `
 
 | Command | What it does |
 |---|---|
-| `make crossed` | the shortest bench of each block at the crossed corners of `sweeps/crossed.toml` |
+| `make crossed` | the shortest bench of each block at the crossed corners of `sweeps/crossed.toml`, with the servo channel's own `lock` bench (the lock sequence of the capture bench without the channel's readout) |
+| `make logic` | the sequencer's logic bench and reset test at RTL and on the routed netlist |
 | `make lock-search` | the trim search against a fixed-bias reference chain held at every code, at the five corners |
 | `make small-cap` | the gain of a cell whose capacitor is 20% smaller, at the five corners |
 | `make lead-mismatch` | the offset of the two lead-element paths over ten mismatch samples at tt |
@@ -134,14 +135,15 @@ Every bench but flow is a plain ngspice deck in `benches/`, listed in the fragme
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| capture | whole channel with the sequencer in d_cosim: enable, 24 pairs, capture of a 50 MHz sine written at pi/2 at cell 1, an A_in during the fifth read, 17 reads sampled at 75 ns | fit_residual_mv (fails on a wrong count, gap, lock order, amplitude or phase), read_pulses, nonoverlap_ns, power in each mode |
-| lock | chain, phase detector, array and sequencer; 20 MHz pairs, one A_ref dropped, one A_ref 6 ns early, a 4 us gap | fs_ghz (worst of locked, after the drop, after the early A_ref and after the gap), lock_time_us, servo_gain, lock_error_ps, search_ref_delay_ns |
-| bandwidth | array from 50 ohm with the readout amplifier holding aout and rbus, every write switch pulsed closed, a 20 mV step at 0.6, 0.9 and 1.2 V, taken in the time domain because the boosted gate has no operating point | bw_mhz (worst cell and level), the lag of cells 1 and 16 at each level and its change, R_in |
+| capture | whole channel with the sequencer in d_cosim: enable, the trim search and servo up to pair 30, pair 31 without A_ref, pair 33 with A_ref 6 ns early, a 3.95 us gap, the capture pair with a 50 MHz sine written at pi/2 at cell 1, an A_in during the fifth read, 17 reads sampled at 75 ns | fs_ghz (worst of locked, after the drop, after the early A_ref and after the gap, which is the capture pair), lock_time_us, servo_gain, lock_error_ps, search_ref_delay_ns, fit_residual_mv (fails on a wrong count, gap, lock order, amplitude or phase), read_pulses, nonoverlap_ns, power in each mode |
+| bandwidth | array from 50 ohm, every write switch pulsed closed, a 20 mV step at 0.6, 0.9 and 1.2 V, taken in the time domain because the boosted gate has no operating point; in the channel's configuration the readout amplifier holds aout and rbus, and in the drawn array's own (`bandwidth_alone.sp`) both are tied to the reference through 10 ohm | bw_mhz (worst cell and level), the lag of cells 1 and 16 at each level and its change, R_in |
 | pedestal | array, amplifier and chain at a fixed vctrl; one capture at 0.9 V and 16 reads; 10 mismatch samples | offset_spread_mv and each cell's offset |
 | transfer | as pedestal at 0.6, 0.75, 0.9, 1.05 and 1.2 V, then a ramp | gain_spread_pct, nonlinearity_pct, cell 1 and cells 2 to 16 apart, held_rate_ratio (the rate of the held samples' effective instants over the write-line rate of the same run) |
 | readout | array and amplifier into 2 pF; each extreme read after a long reset and after the other extreme | settle_ns, slew_ns, tau_ns |
 | amp_loop | amplifier with its real feedback in reset and in read (out at 0.65 V and 1.28 V), 2 pF | phase_margin_deg, crossover and margin of each, follower loop gain, read-mode amplifier gain at both ends |
 | skew | chain at a fixed vctrl with the array as load, 10 mismatch samples at tt and one run without mismatch at every corner | skew_rms_ps |
+| logic | command bench: the sequencer's self-checking testbench and its reset test in Icarus, on the RTL and on the routed netlist with the kit's functional cell models, with a behavioural chain and detector | failures, reset_unknowns, listed_misses (cases of a part not built yet, counted apart) |
+| edge_time | chain input paths from a 50 ohm host with 0.1, 1 and 2 ns edges, code 8, vctrl at vb | shift_ps, the change of the offset that the servo adds to 16 T (no row yet) |
 | flow | command bench on the sequencer's routed layout from `make flow`, timed again in OpenROAD at the slow and the fast corner apart, with no analog corner | setup_slack_ns, hold_slack_ns (worst of both corners), route_violations |
 
 ## Open items
