@@ -52,6 +52,8 @@ clean:
 	rm -rf build
 
 # compile the sequencer for d_cosim, and check that ngspice can run it in Icarus
+# The check sends two pairs after reset, and trim3 falls after the second only when the input vector
+# of d_cosim is in the order of the wrapper's ports.
 rtl: build/rtl/sequencer.vvp build/rtl/cosim_check.log
 
 build/rtl/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
@@ -62,6 +64,8 @@ build/rtl/cosim_check.log: build/rtl/sequencer.vvp tools/cosim_check.sp
 	ngspice -b tools/cosim_check.sp > $@.tmp 2>&1 || true
 	@grep -Eq '^cosim_wr_en_v = 1\.8' $@.tmp && grep -Eq '^cosim_trim3_v = 1\.8' $@.tmp || \
 	  { cat $@.tmp; echo "rtl: ngspice's d_cosim did not run the sequencer in Icarus (it needs ivlng.so and ivlng.vpi beside ngspice's code models)" >&2; exit 1; }
+	@grep -Eq '^cosim_trim3_pairs_v = (0|-?[0-9.]+e-(0[4-9]|[1-9][0-9]+))$$' $@.tmp || \
+	  { cat $@.tmp; echo "rtl: the sequencer in d_cosim left trim3 high after two pairs, so its input vector is out of order" >&2; exit 1; }
 	@mv $@.tmp $@
 
 # array with a smaller cell 16, for the transfer bench

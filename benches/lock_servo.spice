@@ -44,7 +44,7 @@ xbuf_rd rd_src 0 0 vhost vhost rd_clk sky130_fd_sc_hd__buf_2
 * servo under test, the array and amplifier as load and bias
 xchain a_in a_ref wr_en vctrl trim0 trim1 trim2 trim3 nbias vc wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 tap ref vddc 0 delay_chain
 xpd a_in tap ref cp_en hold vb nbias early vctrl vddp 0 phase_detector
-xseq enable a_ref ptr_clk early trim0 trim1 trim2 trim3 cp_en hold wr_en read_mode ptr1 ptr2 ptr3 ptr4 ptr5 ptr6 ptr7 ptr8 ptr9 ptr10 ptr11 ptr12 ptr13 ptr14 ptr15 ptr16 lock_done vdd 0 sequencer_io
+xseq enable a_in a_ref ptr_clk early trim0 trim1 trim2 trim3 cp_en hold wr_en read_mode ptr1 ptr2 ptr3 ptr4 ptr5 ptr6 ptr7 ptr8 ptr9 ptr10 ptr11 ptr12 ptr13 ptr14 ptr15 ptr16 lock_done vdd 0 sequencer_io
 xarray vin vc out rbus wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 ptr1 ptr2 ptr3 ptr4 ptr5 ptr6 ptr7 ptr8 ptr9 ptr10 ptr11 ptr12 ptr13 ptr14 ptr15 ptr16 rd_en read_mode vdd 0 sampling_array
 xamp vb rbus out rd_clk read_mode rd_en ptr_clk ibias nbias vdd 0 readout_amp
 Cout out 0 2p

@@ -1,18 +1,18 @@
 * sequencer in d_cosim with kit output drivers
 
-.subckt sequencer_io enable a_ref ptr_clk early trim0 trim1 trim2 trim3 cp_en hold wr_en read_mode ptr1 ptr2 ptr3 ptr4 ptr5 ptr6 ptr7 ptr8 ptr9 ptr10 ptr11 ptr12 ptr13 ptr14 ptr15 ptr16 lock_done vdd vss
+.subckt sequencer_io enable a_in a_ref ptr_clk early trim0 trim1 trim2 trim3 cp_en hold wr_en read_mode ptr1 ptr2 ptr3 ptr4 ptr5 ptr6 ptr7 ptr8 ptr9 ptr10 ptr11 ptr12 ptr13 ptr14 ptr15 ptr16 lock_done vdd vss
 
 * sense the inputs at half the supply
 * The logic steps on ptr_clk, which follows rd_clk outside read mode, so rd_clk itself is not sensed.
 * Both thresholds are equal, because a bridge output that passes through X gives Icarus two edges
 * (1 to X and X to 0) for one fall, which doubled the pair count.
 .model sequencer_sense adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
-asense [early ptr_clk a_ref enable] [d_early d_ptr_clk d_a_ref d_enable] sequencer_sense
+asense [a_in early ptr_clk a_ref enable] [d_a_in d_early d_ptr_clk d_a_ref d_enable] sequencer_sense
 
 * run the synthesisable sequencer in Icarus
 * Vectors are listed MSB first, as d_cosim packs them into the wrapper's ports.
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-alogic [d_early d_ptr_clk d_a_ref d_enable] [d_lock_done d_ptr16 d_ptr15 d_ptr14 d_ptr13 d_ptr12 d_ptr11 d_ptr10 d_ptr9 d_ptr8 d_ptr7 d_ptr6 d_ptr5 d_ptr4 d_ptr3 d_ptr2 d_ptr1 d_read_mode d_wr_en d_hold d_cp_en d_trim3 d_trim2 d_trim1 d_trim0] sequencer_logic
+alogic [d_a_in d_early d_ptr_clk d_a_ref d_enable] [d_lock_done d_ptr16 d_ptr15 d_ptr14 d_ptr13 d_ptr12 d_ptr11 d_ptr10 d_ptr9 d_ptr8 d_ptr7 d_ptr6 d_ptr5 d_ptr4 d_ptr3 d_ptr2 d_ptr1 d_read_mode d_wr_en d_hold d_cp_en d_trim3 d_trim2 d_trim1 d_trim0] sequencer_logic
 
 * drive each output through a kit buffer
 * The bridge stands for the flip-flop's own output stage, so the buffer sees a real edge of 100 ps.

@@ -4,7 +4,10 @@ current_design sequencer
 
 # clocks
 # The a_ref registers step on the falling edge, 4 ns after the rise that latches early in the detector.
+# a_in falls 16 ns before a_ref rises, so its clock is placed 30 ns into the a_ref period. Its count
+# then reaches the a_ref registers 20 ns after the fall that clocked it, as it does in a pair.
 create_clock -name a_ref -period 50 -waveform {0 4} [get_ports a_ref]
+create_clock -name a_in -period 50 -waveform {30 34} [get_ports a_in]
 create_clock -name ptr_clk -period 100 -waveform {0 20} [get_ports ptr_clk]
 set_clock_uncertainty 0.1 [all_clocks]
 

@@ -4,6 +4,7 @@
 
 module sequencer (
     input  logic        enable,
+    input  logic        a_in,
     input  logic        a_ref,
     input  logic        ptr_clk,
     input  logic        early,
@@ -20,6 +21,31 @@ module sequencer (
     localparam int LOCK_PAIRS = 16;    // servo pairs after the handover
 
     logic [4:0] pairs;
+    logic [2:0] in_falls, in_falls_last;
+    logic valid_pair;
+
+    // Count the falling edges of a_in
+    always_ff @(negedge a_in or negedge enable) begin
+        if (!enable)
+            in_falls <= '0;
+        else
+            in_falls <= in_falls + 3'd1;
+    end
+
+    // Sample the count as a_ref falls
+    // The count crosses into the a_ref registers without a synchroniser, because the host lets a_in
+    // fall 20 ns before a_ref falls.
+    always_ff @(negedge a_ref or negedge enable) begin
+        if (!enable)
+            in_falls_last <= '0;
+        else
+            in_falls_last <= in_falls;
+    end
+
+    // Accept a pair with exactly one a_in
+    // A stray a_in clears the detector and relaunches the chain, so that pair's early is wrong. The
+    // pair after a missing a_ref has two a_in and is dropped as well.
+    assign valid_pair = in_falls == 3'(in_falls_last + 3'd1);
 
     // Count the calibration pairs
     // A pair is counted on the falling edge of a_ref, after the phase detector has latched early on its rising edge.
@@ -30,7 +56,7 @@ module sequencer (
             hold <= 1'b1;
             cp_en <= 1'b0;
             lock_done <= 1'b0;
-        end else if (!read_mode && !lock_done) begin
+        end else if (!read_mode && !lock_done && valid_pair) begin
             pairs <= pairs + 5'd1;
 
             // Settle one trim bit per pair, MSB first

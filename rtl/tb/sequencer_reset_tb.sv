@@ -4,13 +4,13 @@
 
 module sequencer_reset_tb;
 
-    logic enable, a_ref, ptr_clk, early;
+    logic enable, a_in, a_ref, ptr_clk, early;
     logic [3:0] trim;
     logic cp_en, hold, wr_en, read_mode, lock_done;
     logic [16:1] ptr;
 
     sequencer dut (
-        .enable, .a_ref, .ptr_clk, .early, .trim, .cp_en, .hold, .wr_en, .read_mode, .ptr, .lock_done
+        .enable, .a_in, .a_ref, .ptr_clk, .early, .trim, .cp_en, .hold, .wr_en, .read_mode, .ptr, .lock_done
     );
 
     wire [24:0] outputs = {trim, cp_en, hold, wr_en, read_mode, ptr, lock_done};
@@ -30,6 +30,7 @@ module sequencer_reset_tb;
     initial begin
         if (!$value$plusargs("view=%s", view))
             view = "rtl";
+        a_in = 1'b0;
         a_ref = 1'b0;
         ptr_clk = 1'b0;
         early = 1'b0;
@@ -48,7 +49,9 @@ module sequencer_reset_tb;
         // always blocks.
         enable = 1'b0;
         for (int pair = 0; pair < 8; pair++) begin
-            #20ns a_ref = 1'b1;
+            a_in = 1'b1;
+            #4ns a_in = 1'b0;
+            #16ns a_ref = 1'b1;
             early = pair[0];
             #4ns a_ref = 1'b0;
             #26ns;

@@ -29,7 +29,7 @@ module sequencer_tb;
     int lag_ps;
 
     sequencer dut (
-        .enable, .a_ref, .ptr_clk, .early, .trim, .cp_en, .hold, .wr_en, .read_mode, .ptr, .lock_done
+        .enable, .a_in, .a_ref, .ptr_clk, .early, .trim, .cp_en, .hold, .wr_en, .read_mode, .ptr, .lock_done
     );
 
     chain_detector #(.STEP_PS(STEP_PS)) detector (
@@ -121,21 +121,25 @@ module sequencer_tb;
     endtask
 
     // Run a search and the servo pairs after it, checking every pair
+    // A pair counts only when a_in fell exactly once since the last a_ref. handover_ref is the number
+    // of a_ref edges up to the one after which hold must fall.
     task automatic search(input int code, input int pairs, input int drop_pair, input int stray_pair,
-                          input bit full_checks);
+                          input int handover_ref);
         outputs_t during, settled;
         real error;
-        int counted;
+        int counted, in_falls, refs, hold_fell;
+        bit with_ref, valid;
 
         counted = 0;
+        in_falls = 0;
+        refs = 0;
+        hold_fell = 0;
         target = code;
         for (int sent = 0; sent < pairs; sent++) begin
-            bit with_ref;
-
             with_ref = sent != drop_pair;
             send_pair(with_ref, sent == stray_pair, 1'b0, during, settled, error);
-            if (!full_checks)
-                continue;
+            in_falls += sent == stray_pair ? 2 : 1;
+            valid = with_ref && in_falls == 1;
 
             // check the outputs during the pair
             check(during.trim === trial(code, counted),
@@ -151,12 +155,25 @@ module sequencer_tb;
                   $sformatf("target %0d, counted pair %0d: read outputs not idle, %s", code, counted,
                             show(during)));
 
-            // check the outputs after a_ref falls
-            if (!with_ref) begin
-                check(settled === during, $sformatf("target %0d, pair without a_ref: %s after %s", code,
-                                                  show(settled), show(during)));
+            // note the a_ref edge after which hold fell
+            if (with_ref) begin
+                refs++;
+                if (settled.hold === 1'b0 && hold_fell == 0)
+                    hold_fell = refs;
+            end
+
+            // check that a pair without a_ref or with two a_in moves nothing
+            if (!valid) begin
+                check(settled === during,
+                      $sformatf("target %0d, pair with %0d a_in and %0d a_ref: %s after %s", code, in_falls,
+                                with_ref, show(settled), show(during)));
+                if (with_ref)
+                    in_falls = 0;
                 continue;
             end
+            in_falls = 0;
+
+            // check the outputs after a_ref falls
             check(settled.trim === trial(code, counted + 1),
                   $sformatf("target %0d, after counted pair %0d: trim %b against %b", code, counted, settled.trim,
                             trial(code, counted + 1)));
@@ -176,8 +193,9 @@ module sequencer_tb;
             counted++;
         end
 
-        if (full_checks)
-            check(trim === 4'(code), $sformatf("target %0d: code found %b", code, trim));
+        check(trim === 4'(code), $sformatf("target %0d: code found %b", code, trim));
+        check(hold_fell == handover_ref,
+              $sformatf("target %0d: hold fell after a_ref %0d, not %0d", code, hold_fell, handover_ref));
     endtask
 
     // Read the cells with ptr_clk lag ns behind rd_clk
@@ -252,14 +270,14 @@ module sequencer_tb;
         $display("sequencer_tb: %s, search for each of the 16 codes", view);
         for (int code = 0; code < 16; code++) begin
             restart();
-            search(code, PAIRS, -1, -1, 1'b1);
+            search(code, PAIRS, -1, -1, HANDOVER_PAIR);
         end
 
         // read every cell with ptr_clk 0 to 3 ns late
         case_name = "read";
         $display("sequencer_tb: %s, 17 read edges with ptr_clk 0, 1, 2 and 3 ns late", view);
         restart();
-        search(5, PAIRS, -1, -1, 1'b1);
+        search(5, PAIRS, -1, -1, HANDOVER_PAIR);
         for (int lag = 0; lag < 4; lag++) begin
             read_out(lag, 17);
             #300ns;
@@ -275,13 +293,13 @@ module sequencer_tb;
         check_reset("after the a_ref edge with enable low");
         #100ns check_reset("enable held low");
         enable = 1'b1;
-        #50ns search(9, PAIRS, -1, -1, 1'b1);
+        #50ns search(9, PAIRS, -1, -1, HANDOVER_PAIR);
 
         // take enable low after eight read edges, then search and read again
         case_name = "enable low in read";
         $display("sequencer_tb: %s, enable low in the middle of a read", view);
         restart();
-        search(12, PAIRS, -1, -1, 1'b1);
+        search(12, PAIRS, -1, -1, HANDOVER_PAIR);
         lag_ps = 2000;
         for (int edge_count = 1; edge_count <= 8; edge_count++) begin
             rd_clk = 1'b1;
@@ -295,34 +313,32 @@ module sequencer_tb;
         #10ns check_reset("enable low in a read");
         #100ns check_reset("enable held low");
         enable = 1'b1;
-        #50ns search(12, PAIRS, -1, -1, 1'b1);
+        #50ns search(12, PAIRS, -1, -1, HANDOVER_PAIR);
         read_out(2, 17);
         #300ns;
 
-        // drop a_ref in a search pair
+        // drop a_ref in the first, a middle and the last search pair
+        // The pair after the drop has two a_in and must not count either, so the code and the handover
+        // come one a_ref later.
         case_name = "missing a_ref in search";
-        $display("sequencer_tb: %s, a_ref missing in search pair 2", view);
-        restart();
-        search(6, PAIRS + 1, 2, -1, 1'b1);
+        for (int drop_pair = 0; drop_pair <= 4; drop_pair += 2) begin
+            $display("sequencer_tb: %s, a_ref missing in search pair %0d", view, drop_pair);
+            restart();
+            search(13 - 3 * drop_pair, PAIRS + 2, drop_pair, -1, HANDOVER_PAIR + 1);
+        end
 
         // drop a_ref after lock
         case_name = "missing a_ref after lock";
         $display("sequencer_tb: %s, a_ref missing after lock", view);
         restart();
-        search(10, PAIRS + 4, LOCK_PAIR + 3, -1, 1'b1);
+        search(10, PAIRS + 4, LOCK_PAIR + 3, -1, HANDOVER_PAIR);
 
         // send a stray a_in inside the pair that decides the MSB
-        // The circuit's detector is cleared and the chain relaunched, so ref comes first and the bit is
-        // set wrongly. The sequencer does not see a_in, so this case is a listed miss.
+        // The detector is cleared and the chain relaunched, so ref comes first and the pair must not count.
         case_name = "stray a_in in search";
         $display("sequencer_tb: %s, stray a_in inside search pair 1", view);
         restart();
-        search(3, PAIRS, -1, 1, 1'b0);
-        if (trim !== 4'd3 || hold !== 1'b0 || cp_en !== 1'b1) begin
-            listed_misses++;
-            $fdisplay(32'h8000_0002, "LISTED MISS %s, %s: target 3, code found %b, hold %b cp_en %b", view,
-                      case_name, trim, hold, cp_en);
-        end
+        search(3, PAIRS + 1, -1, 1, HANDOVER_PAIR + 1);
 
         $display("sequencer_tb: %s, done", view);
         $display("failures = %0d", failures);

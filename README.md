@@ -10,7 +10,7 @@ Holdbank is a 16-cell switched-capacitor waveform memory for SKY130. It records 
                               phase_detector ──────┘ (C_s)          ▼                    ▼
                                 │ early  ▲ cp_en, hold        readout_amp: OTA, M_rst, non-overlap ──► out (2 pF)
                                 ▼        │                        rd_clk ─┘   │ rd_en, ptr_clk
- enable, a_ref ──────────► sequencer (SystemVerilog) ◄── ptr_clk ─────────────┘
+ enable, a_in, a_ref ────► sequencer (SystemVerilog) ◄── ptr_clk ─────────────┘
                             trim3..0  cp_en  hold  wr_en  read_mode  ptr1..ptr16  lock_done
 ```
 
@@ -108,7 +108,7 @@ The held samples sit below the input, because every write switch and the couplin
 
 ## Operation
 
-**Calibration.** While enable is low the sequencer holds vctrl at vb and the charge pump off. After enable the host sends A_in and A_ref pairs at 20 MHz. The first pair settles the bias, and on the falling edge of A_ref of each of the next four pairs the sequencer reads the phase detector's early flag and settles one bit of the 4-bit starving trim, MSB first. It then releases vctrl to the charge pump, and lock_done rises 16 pairs later (21 pairs, 1.05 us). The search reruns only when enable is taken low.
+**Calibration.** While enable is low the sequencer holds vctrl at vb and the charge pump off. After enable the host sends A_in and A_ref pairs at 20 MHz. The first pair settles the bias, and on the falling edge of A_ref of each of the next four pairs the sequencer reads the phase detector's early flag and settles one bit of the 4-bit starving trim, MSB first. A pair counts only when A_in fell exactly once since the previous A_ref, so a pair with a stray A_in and the pair after a missing A_ref change nothing, and the search then ends one A_ref later. It then releases vctrl to the charge pump, and lock_done rises 16 pairs later (21 pairs, 1.05 us). The search reruns only when enable is taken low.
 
 **Capture.** The leading edge of A_in closes all 16 write switches within about 1.2 ns, and every cell tracks the input. The input switch is boosted while write line 16 is high, so from then until the burst ends its gate sits a fixed voltage above the input and its resistance (about 10 to 20 ohm) does not follow the input level. The falling edge of A_in at t_in runs through a lead element and then down the delay chain, whose elements delay only falling edges, and opens write switch i at t_in + T_lead + i T. A_ref passes a gate of the same kind and an identical lead element, so the servo sets 16 T equal to the time from the falling edge of A_in to the rising edge of A_ref, and T is 1 ns when A_ref follows 16 ns later.
 

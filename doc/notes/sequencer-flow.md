@@ -1,19 +1,20 @@
 # Sequencer flow
 
-The sequencer is taken from `rtl/sequencer.sv` to a routed layout on sky130hd by the stock OpenROAD-flow-scripts in `$FLOW_HOME`. You run it with `make flow`, which calls `scripts/flow.sh` with the configuration `flow/config.mk` and the constraints `flow/sequencer.sdc`. `make all`, and so CI, builds it too. The script empties `build/flow`, runs the flow there on at most 2 cores with OR_SEED fixed, and copies the routed netlist to `build/flow/sequencer.routed.v` for the logic bench. Synthesis reads the SystemVerilog through Yosys' built-in slang front end and gives 29 flip-flops (10 on the falling edge of a_ref) and about 60 gates.
+The sequencer is taken from `rtl/sequencer.sv` to a routed layout on sky130hd by the stock OpenROAD-flow-scripts in `$FLOW_HOME`. You run it with `make flow`, which calls `scripts/flow.sh` with the configuration `flow/config.mk` and the constraints `flow/sequencer.sdc`. `make all`, and so CI, builds it too. The script empties `build/flow`, runs the flow there on at most 2 cores with OR_SEED fixed, and copies the routed netlist to `build/flow/sequencer.routed.v` for the logic bench. Synthesis reads the SystemVerilog through Yosys' built-in slang front end and gives 35 flip-flops (13 on the falling edge of a_ref and 3 on the falling edge of a_in) and about 70 gates.
 
 ## Constraints
 
-Every delay is derated by 5% (0.95 early, 1.05 late, on cells and nets), both clocks carry 0.1 ns of uncertainty, every input is driven by a sky130_fd_sc_hd__buf_2 and every output carries 5 fF, the input of a kit buffer and its wire.
+Every delay is derated by 5% (0.95 early, 1.05 late, on cells and nets), every clock carries 0.1 ns of uncertainty, every input is driven by a sky130_fd_sc_hd__buf_2 and every output carries 5 fF, the input of a kit buffer and its wire.
 
 | Port or path | Constraint | Reason |
 |---|---|---|
 | a_ref | clock, 50 ns, high from 0 to 4 ns | 20 MHz calibration pairs. The registers step on the falling edge |
+| a_in | clock, 50 ns, high from 30 to 34 ns, falling edge | a_in falls 16 ns before a_ref rises, so the count of its falls reaches the a_ref registers 20 ns after the fall that clocked it |
 | ptr_clk | clock, 100 ns, high from 0 to 20 ns, rising edge | 10 MHz read clock |
 | early | input, 0.2 to 2.0 ns after the rise of a_ref | the detector latches early on the rise and the sequencer reads it on the fall 4 ns later, so the detector gets half of the high time |
 | trim, hold, cp_en, lock_done | output, at most 45 ns and at least 0 ns against the fall of a_ref | each must settle within 5 ns of the fall, well inside the 30 ns before the next trailing edge of A_in |
 | ptr, read_mode, wr_en | output, at most 90 ns and at least 0 ns against the rise of ptr_clk | each must settle within 10 ns, before rd_clk falls at 20 ns |
-| enable to every reset pin | at most 5 ns, no hold check | enable is an asynchronous reset that changes only while both clocks are idle, so it is not timed as data |
+| enable to every reset pin | at most 5 ns, no hold check | enable is an asynchronous reset that changes only while the clocks are idle, so it is not timed as data |
 | read_mode into the a_ref registers | at most 4 ns, no hold check | the host clocks are unrelated, so the crossing is only bounded |
 
 The outputs have no minimum delay to meet, because the relations that protect a stored sample (the pointer against rd_en, M_in against M_out) are built in transistors.
@@ -24,15 +25,15 @@ The flow repairs and reports at two corners at once (CORNERS = slow fast), with 
 
 | Figure | Slow | Fast | Printed | Limit |
 |---|---|---|---|---|
-| setup_slack_ns | 0.773 | 1.735 | 0.773 | at least 0 |
-| hold_slack_ns | 0.669 | 0.145 | 0.145 | at least 0 |
+| setup_slack_ns | 0.632 | 1.686 | 0.632 | at least 0 |
+| hold_slack_ns | 0.628 | 0.129 | 0.129 | at least 0 |
 | route_violations | | | 0 | at most 0 |
 
-The worst setup path is the crossing of read_mode into the trim registers, against its 4 ns bound. The worst path against a clock is early into trim, with 1.26 ns at the slow corner. The worst hold path is the feedback of cp_en onto itself at the fast corner. These figures are from `make flow` and the bench (`signoff sim signoff/holdbank.toml flow --corner tt`) on a clean clone of commit 2e2e803 with an empty HOME, and the flow in the work tree gave the same routed netlist. The flow took 157 to 216 s with 2 cores on an 8-core machine, of which pin access in global and detailed routing took about 70 s. The bench takes 3 s.
+The worst setup path is the crossing of read_mode into the trim registers, against its 4 ns bound. The worst path against a clock is early into trim, with 0.91 ns at the slow corner. The count of a_in reaches trim through the pair check 4.2 ns after a_in falls at the slow corner, which leaves 15.3 ns of its 20 ns (18.5 ns at the fast corner). The worst hold path is the feedback of the count's lowest bit onto itself at the fast corner. These figures are from `make flow` and the bench (`signoff sim signoff/holdbank.toml flow --corner tt`) on a clean clone of commit 2e2e803 with an empty HOME, and the flow in the work tree gave the same routed netlist. The flow took 157 to 216 s with 2 cores on an 8-core machine, of which pin access in global and detailed routing took about 70 s. The bench takes 3 s.
 
 ## Crossings in the RTL
 
-Two signals reach registers without a synchroniser, and the constraints rely on the host to keep them apart from the clock edges. read_mode, set by ptr_clk, gates the pair count and the trim search on the falling edge of a_ref. If the host starts a readout while the search is still running and the first rise of rd_clk falls close to a falling edge of a_ref, some a_ref registers can take the new read_mode and others the old one, which leaves the pair count and the trim code out of step. Once lock_done is high those registers no longer change, so a readout after lock is safe. The rise of enable releases every register at once, so it must come while a_ref and ptr_clk are idle, as the capture bench does.
+Three signals reach registers without a synchroniser, and the constraints rely on the host to keep them apart from the clock edges. read_mode, set by ptr_clk, gates the pair count and the trim search on the falling edge of a_ref. If the host starts a readout while the search is still running and the first rise of rd_clk falls close to a falling edge of a_ref, some a_ref registers can take the new read_mode and others the old one, which leaves the pair count and the trim code out of step. Once lock_done is high those registers no longer change, so a readout after lock is safe. The count of a_in falls is read on the falling edge of a_ref, which the host sends 20 ns after a_in falls. A stray a_in that falls less than about 5 ns before a_ref falls can be sampled while the count changes. The count is binary, so the sample can then be any value, and that pair and the next can be taken or dropped wrongly. The rise of enable releases every register at once, so it must come while a_in, a_ref and ptr_clk are idle, as the capture bench does.
 
 ## Problems met
 

@@ -6,7 +6,7 @@ The `logic` bench runs the sequencer in Icarus twice, once as RTL (`rtl/sequence
 |---|---|---|
 | failures | failed checks of the testbench, RTL and gate level added | logic_bench |
 | reset_unknowns | output bits neither 0 nor 1 after reset, RTL and gate level added | logic_reset |
-| listed_misses | cases that are known to fail, counted apart from failures and named on stderr | none, listed in signoff/pending |
+| listed_misses | cases that are known to fail, counted apart from failures and named on stderr (none at present) | none, each listed in signoff/pending |
 
 ## Behavioural chain and detector
 
@@ -16,7 +16,7 @@ The host sends a_in and a_ref pairs at 20 MHz (a_in 4 ns high, a_ref rising 16 n
 
 ## Checks
 
-A pair counts when a_ref falls. Pair 0 settles the bias, pairs 1 to 4 each settle one trim bit, MSB first, and hold falls and cp_en rises as pair 4 ends, so pair 5 is the first pair with the pump on. lock_done rises as pair 20 ends (21 pairs after enable).
+A pair counts when a_ref falls, but only if a_in fell exactly once since the previous fall of a_ref. The sequencer keeps a 3-bit count of the falls of a_in and compares it with the count it sampled at the previous a_ref, so a pair with a stray a_in and the pair after a missing a_ref, which carries two falls of a_in, change nothing. The testbench keeps its own count of the a_in it sent and checks every pair against it. Counted pair 0 settles the bias, pairs 1 to 4 each settle one trim bit, MSB first, and hold falls and cp_en rises as pair 4 ends, so pair 5 is the first pair with the pump on. lock_done rises as pair 20 ends (21 pairs after enable).
 
 | Case | Checks |
 |---|---|
@@ -24,19 +24,21 @@ A pair counts when a_ref falls. Pair 0 settles the bias, pairs 1 to 4 each settl
 | read | after lock, four readouts of 17 edges with ptr_clk 0, 1, 2 and 3 ns late: cells 1 to 16 selected in order and exactly one-hot, read mode left after edge 17, wr_en low through the whole read, trim, cp_en, hold and lock_done unchanged |
 | enable low in search | enable falls between the rising and the falling edge of a_ref in pair 2. Every output returns to its reset value, and a new search finds the code again |
 | enable low in read | enable falls during the ninth read edge. Every output returns to its reset value, a new search finds the code again, and a full readout follows |
-| missing a_ref in search | pair 2 has no a_ref. No output moves on that pair, and the search, handover and lock_done follow one pair later |
+| missing a_ref in search | pair 0, 2 or 4 has no a_ref (targets 13, 7 and 1). No output moves on that pair or on the next, and the code, the handover and lock_done come one a_ref later, so hold falls after the sixth a_ref |
 | missing a_ref after lock | pair 23 has no a_ref. No output moves |
-| stray a_in in search | a second a_in, 4 ns high, rises 6 ns after the first falls in the pair that settles the MSB, for target 3. The code found must be 3 |
+| stray a_in in search | a second a_in, 4 ns high, rises 6 ns after the first falls in the pair that settles the MSB, for target 3. No output moves on that pair, the code found is 3, and hold falls after the sixth a_ref |
 
 The reset values are trim 1000, hold high, wr_en high, and cp_en, read_mode, ptr and lock_done low.
 
-## Listed miss
+## Listed misses
 
-The stray a_in case fails at both views. In the circuit a stray a_in clears the detector and relaunches the chain, so ref arrives first and the detector reports late. The sequencer counts every falling edge of a_ref and does not see a_in, so it sets the MSB, and target 3 ends at code 8. The case is kept in the bench and counted in listed_misses, not in failures. It will pass once a pair counts only when exactly one falling edge of a_in came before its a_ref, a change that also gives the sequencer an a_in port, which the testbench must then connect.
+No case is listed at present. A case that is known to fail is kept in the testbench, counted in listed_misses rather than in failures, named on stderr, and given a row in signoff/pending.
+
+The stray a_in case was listed while the sequencer counted every fall of a_ref. In the circuit a stray a_in clears the detector and relaunches the chain, so ref arrives first and the detector reports late, and target 3 ended at code 8. Run against that sequencer with an unused a_in port, the present testbench counts 83 failures at RTL in the stray a_in and missing a_ref cases, and none in the others.
 
 ## Reset test
 
-Every register of the RTL and of the cell models starts unknown. The test first checks that all 25 output bits are unknown, and stops with an error if any is known, because such an output comes from no register that starts unknown. Enable then falls from unknown to low, so the reset edge cannot race the start of the always blocks, and stays low while a_ref runs eight pairs and ptr_clk four edges. The test prints the number of output bits that are then neither 0 nor 1.
+Every register of the RTL and of the cell models starts unknown. The test first checks that all 25 output bits are unknown, and stops with an error if any is known, because such an output comes from no register that starts unknown. Enable then falls from unknown to low, so the reset edge cannot race the start of the always blocks, and stays low while a_in and a_ref run eight pairs and ptr_clk four edges. The test prints the number of output bits that are then neither 0 nor 1.
 
 ## Running it
 
@@ -46,4 +48,4 @@ Every register of the RTL and of the cell models starts unknown. The test first 
 | `make logic LOGIC_NETLIST=build/logic/sequencer.yosys.v` | the bench on a plain Yosys netlist against the tt Liberty, built first, for use before the flow has run |
 | `signoff sim signoff/holdbank.toml logic --corner tt -D worker=logic` | the bench as sign-off runs it, with its figures judged |
 
-The logs of each run are under `build/logic` (or the run's own folder under sign-off), one per view and test. The planted fault `sequencer_lsb_first` makes the search settle its bits LSB first, and the bench then counts failures for most targets.
+The logs of each run are under `build/logic` (or the run's own folder under sign-off), one per view and test. The planted fault `sequencer_lsb_first` makes the search settle its bits LSB first. Applied to a copy of the tree and rebuilt with `make rtl`, it gives 972 failures at RTL. The fault run does not rebuild the routed netlist, so the gate level still passes.
