@@ -34,12 +34,14 @@ The figures below are from the sign-off run of `make test` on a clean clone of c
 | Held-sample rate over write-line rate (own row) | 0.99 to 1.01 | 0.9972 | 0.72% | fs_105 | 0.9972 to 0.9987 | sign-off run of b273627 |
 | Systematic skew, no mismatch (own stretch row) | at most 5 ps | 50.0 ps, missed | | fs_105 | 31.4 to 50.0 | sign-off run of b273627 |
 | Sampling skew under mismatch (stretch) | at most 10 ps | 64.3 ps, missed | | tt sample 7 | 23.5 to 64.3 | sign-off run of b273627 |
-| Sequencer setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.773 ns | 0.773 ns | slow | 0.773 to 1.735 | flow bench on 2e2e803 |
-| Sequencer hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.145 ns | 0.145 ns | fast | 0.145 to 0.669 | flow bench on 2e2e803 |
-| Sequencer detailed-route violations | 0 | 0 | | | | flow bench on 2e2e803 |
-| Model agreement, SNDR (stretch), logic bench, reset test | | not built yet | | | | |
+| Sequencer setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.632 ns | 0.632 ns | slow | 0.632 to 1.686 | flow bench on 1f9148e |
+| Sequencer hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.129 ns | 0.129 ns | fast | 0.129 to 0.628 | flow bench on 1f9148e |
+| Sequencer detailed-route violations | 0 | 0 | | | | flow bench on 1f9148e |
+| Sequencer logic bench, RTL and routed netlist | 0 failures | 0 | | | | logic bench on 1f9148e |
+| Sequencer outputs unknown after reset, RTL and routed netlist | 0 | 0 | | | | logic bench on 1f9148e |
+| Model agreement, SNDR (stretch) | | not built yet | | | | |
 
-Every analog row above is on the extracted array. The sequencer's rows come from its routed layout (see the note on the sequencer flow), from `make flow` and `signoff sim signoff/holdbank.toml flow --corner tt` on a clean clone of commit 2e2e803, not from the sign-off run of b273627. The power figure leaves out the sequencer's flip-flops, which run as RTL in Icarus, and keeps their kit output buffers. In the capture runs every corner gave 16 read pulses, and the fitted amplitude was 1.9% to 2.6% under that of the written sine: the read gain is about 0.984 (transfer, tt), 1.6% under one, because the unselected bottom plates still couple a little to the read bus (see the notes on the read bus coupling and on the read switch). Cell 1 and cells 2 to 16 have the same gain within 0.02% at every corner. The held samples run at 0.9972 to 0.9987 of the write-line rate, so the rate of the user's samples is within the 2% of the f_s row at every corner (worst 0.9897 GS/s at ss_m40, from 0.99096 times 0.99874, 1.03% under 1 GS/s).
+Every analog row above is on the extracted array. The sequencer's rows come from its routed layout (see the note on the sequencer flow), from `make flow` and `signoff sim signoff/holdbank.toml flow --corner tt` (and `logic`) on a clean clone of commit 1f9148e, not from the sign-off run of b273627. The power figure leaves out the sequencer's flip-flops, which run as RTL in Icarus, and keeps their kit output buffers. In the capture runs every corner gave 16 read pulses, and the fitted amplitude was 1.9% to 2.6% under that of the written sine: the read gain is about 0.984 (transfer, tt), 1.6% under one, because the unselected bottom plates still couple a little to the read bus (see the notes on the read bus coupling and on the read switch). Cell 1 and cells 2 to 16 have the same gain within 0.02% at every corner. The held samples run at 0.9972 to 0.9987 of the write-line rate, so the rate of the user's samples is within the 2% of the f_s row at every corner (worst 0.9897 GS/s at ss_m40, from 0.99096 times 0.99874, 1.03% under 1 GS/s).
 
 The design targets of the review of the first cut are met, except three. The phase margin is 64.9 deg at ff_105 against a 65 deg target; the systematic skew misses its 5 ps stretch row, because the steered chain element that met it is not in the design; and the held samples run at 0.9897 GS/s at ss_m40 (0.99096 locked times 0.99874), 1.03% under 1 GS/s against the 1% target, since the trim change of commit b273627 left the locked rate there 0.1 points lower (0.9917 on commit 306488a). The write lines are within 1% at every locked corner, the bandwidth is 1305 MHz at ss_m40 (600 MHz target), settling is at most 33.6 ns (50 ns target), and the power at tt is 1.03 mW (1.2 mW target).
 
@@ -148,6 +150,6 @@ Every bench but flow is a plain ngspice deck in `benches/`, listed in the fragme
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its best figure, and every part of the specification that is not built yet: the behavioural model, the sequencer's logic bench and reset test, and the faults that go with them. It also lists the two skew stretch rows, and the bandwidth row of the drawn array's own sign-off, whose bench holds the array with the readout amplifier's schematic. CI prints it after every sign-off run.
+`signoff/pending` lists every row that is not met, with its best figure, and every part of the specification that is not built yet: the behavioural model and the fault that goes with it. It also lists the two skew stretch rows, and the bandwidth row of the drawn array's own sign-off, whose bench holds the array with the readout amplifier's schematic. CI prints it after every sign-off run.
 
 One item is open outside that list: the whole CI takes far more than the 150 minutes of single-thread simulation time that a 2-core CI machine allows (see Benches and the note on CI time).

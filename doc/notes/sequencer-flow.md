@@ -29,7 +29,7 @@ The flow repairs and reports at two corners at once (CORNERS = slow fast), with 
 | hold_slack_ns | 0.628 | 0.129 | 0.129 | at least 0 |
 | route_violations | | | 0 | at most 0 |
 
-The worst setup path is the crossing of read_mode into the trim registers, against its 4 ns bound. The worst path against a clock is early into trim, with 0.91 ns at the slow corner. The count of a_in reaches trim through the pair check 4.2 ns after a_in falls at the slow corner, which leaves 15.3 ns of its 20 ns (18.5 ns at the fast corner). The worst hold path is the feedback of the count's lowest bit onto itself at the fast corner. These figures are from `make flow` and the bench (`signoff sim signoff/holdbank.toml flow --corner tt`) on a clean clone of commit 2e2e803 with an empty HOME, and the flow in the work tree gave the same routed netlist. The flow took 157 to 216 s with 2 cores on an 8-core machine, of which pin access in global and detailed routing took about 70 s. The bench takes 3 s.
+The worst setup path is the crossing of read_mode into the trim registers, against its 4 ns bound. The worst path against a clock is early into trim, with 0.91 ns at the slow corner. report_checks from the a_in clock to the a_ref clock on the same database and extraction shows the count of a_in reaching trim through the pair check 4.2 ns after a_in falls at the slow corner, which leaves 15.3 ns of its 20 ns (18.5 ns at the fast corner). The worst hold path is the feedback of the count's lowest bit onto itself at the fast corner. These figures are from `make flow` and the bench (`signoff sim signoff/holdbank.toml flow --corner tt`) on a clean clone of commit 1f9148e with an empty HOME, and the flow in the work tree gave the same routed netlist. The flow took 173 s on the clone and 180 s in the work tree, with 2 cores on an 8-core machine. The bench takes 3 s.
 
 ## Crossings in the RTL
 

@@ -48,4 +48,4 @@ Every register of the RTL and of the cell models starts unknown. The test first 
 | `make logic LOGIC_NETLIST=build/logic/sequencer.yosys.v` | the bench on a plain Yosys netlist against the tt Liberty, built first, for use before the flow has run |
 | `signoff sim signoff/holdbank.toml logic --corner tt -D worker=logic` | the bench as sign-off runs it, with its figures judged |
 
-The logs of each run are under `build/logic` (or the run's own folder under sign-off), one per view and test. The planted fault `sequencer_lsb_first` makes the search settle its bits LSB first. Applied to a copy of the tree and rebuilt with `make rtl`, it gives 972 failures at RTL. The fault run does not rebuild the routed netlist, so the gate level still passes.
+The logs of each run are under `build/logic` (or the run's own folder under sign-off), one per view and test. On commit 1f9148e the bench gave failures = 0, reset_unknowns = 0 and listed_misses = 0 with the routed netlist of `make flow`, in the work tree and in a clean clone. The planted fault `sequencer_lsb_first` makes the search settle its bits LSB first. Applied to a copy of the tree and rebuilt with `make rtl`, it gives 972 failures at RTL. The fault run does not rebuild the routed netlist, so the gate level still passes.
