@@ -21,31 +21,45 @@ module sequencer (
     localparam int LOCK_PAIRS = 16;    // servo pairs after the handover
 
     logic [4:0] pairs;
-    logic [2:0] in_falls, in_falls_last;
+    logic [2:0] in_count, in_gray, in_gray_at_ref, in_falls_at_ref, in_falls_last;
     logic valid_pair;
 
-    // Count the falling edges of a_in
+    // Count the falling edges of a_in, in binary and in Gray code
     always_ff @(negedge a_in or negedge enable) begin
-        if (!enable)
-            in_falls <= '0;
-        else
-            in_falls <= in_falls + 3'd1;
+        if (!enable) begin
+            in_count <= '0;
+            in_gray <= '0;
+        end else begin
+            in_count <= in_count + 3'd1;
+            in_gray <= (in_count + 3'd1) ^ ((in_count + 3'd1) >> 1);
+        end
     end
 
-    // Sample the count as a_ref falls
-    // The count crosses into the a_ref registers without a synchroniser, because the host lets a_in
-    // fall 20 ns before a_ref falls.
+    // Sample the count as a_ref rises
+    // The timing edge of a_ref is its rise, so an a_in that falls while a_ref is high belongs to the
+    // next pair. The Gray code changes one bit per a_in, so a stray a_in that falls as a_ref rises is
+    // read as either count and never as a third one.
+    always_ff @(posedge a_ref or negedge enable) begin
+        if (!enable)
+            in_gray_at_ref <= '0;
+        else
+            in_gray_at_ref <= in_gray;
+    end
+
+    assign in_falls_at_ref = {in_gray_at_ref[2], ^in_gray_at_ref[2:1], ^in_gray_at_ref};
+
+    // Keep the count of the last pair as a_ref falls
     always_ff @(negedge a_ref or negedge enable) begin
         if (!enable)
             in_falls_last <= '0;
         else
-            in_falls_last <= in_falls;
+            in_falls_last <= in_falls_at_ref;
     end
 
     // Accept a pair with exactly one a_in
     // A stray a_in clears the detector and relaunches the chain, so that pair's early is wrong. The
     // pair after a missing a_ref has two a_in and is dropped as well.
-    assign valid_pair = in_falls == 3'(in_falls_last + 3'd1);
+    assign valid_pair = in_falls_at_ref == 3'(in_falls_last + 3'd1);
 
     // Count the calibration pairs
     // A pair is counted on the falling edge of a_ref, after the phase detector has latched early on its rising edge.

@@ -95,10 +95,22 @@ module sequencer_tb;
     endtask
 
     // Send one a_in and a_ref pair, 50 ns long
-    // A stray a_in rises 6 ns after the first one falls, inside the pair. Outputs are sampled 1 ns
-    // before a_ref rises and 10 ns after it falls.
-    task automatic send_pair(input bit with_ref, input bit stray, input bit drop_enable,
+    // A stray a_in rises 6 ns after the first one falls, inside the pair. A late pair has no a_in
+    // before a_ref and one that falls while a_ref is high. Outputs are sampled 1 ns before a_ref
+    // rises and 10 ns after it falls.
+    task automatic send_pair(input bit with_ref, input bit stray, input bit late, input bit drop_enable,
                              output outputs_t during, output outputs_t settled, output real error);
+        if (late) begin
+            #19ns during = sample();
+            #1ns a_ref = with_ref;
+            #0.5ns a_in = 1'b1;
+            #0.5ns error = error_ps;
+            #1.5ns a_in = 1'b0;
+            #1.5ns a_ref = 1'b0;
+            #10ns settled = sample();
+            #16ns;
+            return;
+        end
         a_in = 1'b1;
         #4ns a_in = 1'b0;
         if (stray) begin
@@ -124,7 +136,7 @@ module sequencer_tb;
     // A pair counts only when a_in fell exactly once since the last a_ref. handover_ref is the number
     // of a_ref edges up to the one after which hold must fall.
     task automatic search(input int code, input int pairs, input int drop_pair, input int stray_pair,
-                          input int handover_ref);
+                          input int late_pair, input int handover_ref);
         outputs_t during, settled;
         real error;
         int counted, in_falls, refs, hold_fell;
@@ -137,8 +149,8 @@ module sequencer_tb;
         target = code;
         for (int sent = 0; sent < pairs; sent++) begin
             with_ref = sent != drop_pair;
-            send_pair(with_ref, sent == stray_pair, 1'b0, during, settled, error);
-            in_falls += sent == stray_pair ? 2 : 1;
+            send_pair(with_ref, sent == stray_pair, sent == late_pair, 1'b0, during, settled, error);
+            in_falls += sent == late_pair ? 0 : sent == stray_pair ? 2 : 1;
             valid = with_ref && in_falls == 1;
 
             // check the outputs during the pair
@@ -168,7 +180,7 @@ module sequencer_tb;
                       $sformatf("target %0d, pair with %0d a_in and %0d a_ref: %s after %s", code, in_falls,
                                 with_ref, show(settled), show(during)));
                 if (with_ref)
-                    in_falls = 0;
+                    in_falls = sent == late_pair ? 1 : 0;
                 continue;
             end
             in_falls = 0;
@@ -270,14 +282,14 @@ module sequencer_tb;
         $display("sequencer_tb: %s, search for each of the 16 codes", view);
         for (int code = 0; code < 16; code++) begin
             restart();
-            search(code, PAIRS, -1, -1, HANDOVER_PAIR);
+            search(code, PAIRS, -1, -1, -1, HANDOVER_PAIR);
         end
 
         // read every cell with ptr_clk 0 to 3 ns late
         case_name = "read";
         $display("sequencer_tb: %s, 17 read edges with ptr_clk 0, 1, 2 and 3 ns late", view);
         restart();
-        search(5, PAIRS, -1, -1, HANDOVER_PAIR);
+        search(5, PAIRS, -1, -1, -1, HANDOVER_PAIR);
         for (int lag = 0; lag < 4; lag++) begin
             read_out(lag, 17);
             #300ns;
@@ -289,17 +301,17 @@ module sequencer_tb;
         restart();
         target = 9;
         for (int sent = 0; sent < 3; sent++)
-            send_pair(1'b1, 1'b0, sent == 2, during, settled, error);
+            send_pair(1'b1, 1'b0, 1'b0, sent == 2, during, settled, error);
         check_reset("after the a_ref edge with enable low");
         #100ns check_reset("enable held low");
         enable = 1'b1;
-        #50ns search(9, PAIRS, -1, -1, HANDOVER_PAIR);
+        #50ns search(9, PAIRS, -1, -1, -1, HANDOVER_PAIR);
 
         // take enable low after eight read edges, then search and read again
         case_name = "enable low in read";
         $display("sequencer_tb: %s, enable low in the middle of a read", view);
         restart();
-        search(12, PAIRS, -1, -1, HANDOVER_PAIR);
+        search(12, PAIRS, -1, -1, -1, HANDOVER_PAIR);
         lag_ps = 2000;
         for (int edge_count = 1; edge_count <= 8; edge_count++) begin
             rd_clk = 1'b1;
@@ -313,7 +325,7 @@ module sequencer_tb;
         #10ns check_reset("enable low in a read");
         #100ns check_reset("enable held low");
         enable = 1'b1;
-        #50ns search(12, PAIRS, -1, -1, HANDOVER_PAIR);
+        #50ns search(12, PAIRS, -1, -1, -1, HANDOVER_PAIR);
         read_out(2, 17);
         #300ns;
 
@@ -324,21 +336,28 @@ module sequencer_tb;
         for (int drop_pair = 0; drop_pair <= 4; drop_pair += 2) begin
             $display("sequencer_tb: %s, a_ref missing in search pair %0d", view, drop_pair);
             restart();
-            search(13 - 3 * drop_pair, PAIRS + 2, drop_pair, -1, HANDOVER_PAIR + 1);
+            search(13 - 3 * drop_pair, PAIRS + 2, drop_pair, -1, -1, HANDOVER_PAIR + 1);
         end
 
         // drop a_ref after lock
         case_name = "missing a_ref after lock";
         $display("sequencer_tb: %s, a_ref missing after lock", view);
         restart();
-        search(10, PAIRS + 4, LOCK_PAIR + 3, -1, HANDOVER_PAIR);
+        search(10, PAIRS + 4, LOCK_PAIR + 3, -1, -1, HANDOVER_PAIR);
 
         // send a stray a_in inside the pair that decides the MSB
         // The detector is cleared and the chain relaunched, so ref comes first and the pair must not count.
         case_name = "stray a_in in search";
         $display("sequencer_tb: %s, stray a_in inside search pair 1", view);
         restart();
-        search(3, PAIRS + 1, -1, 1, HANDOVER_PAIR + 1);
+        search(3, PAIRS + 1, -1, 1, -1, HANDOVER_PAIR + 1);
+
+        // send a search pair whose only a_in falls while its a_ref is high
+        // The count is read as a_ref rises, so that pair has no a_in and the next one has two.
+        case_name = "a_in inside a_ref";
+        $display("sequencer_tb: %s, a_in falling inside a_ref in search pair 2", view);
+        restart();
+        search(6, PAIRS + 2, -1, -1, 2, HANDOVER_PAIR + 2);
 
         $display("sequencer_tb: %s, done", view);
         $display("failures = %0d", failures);
