@@ -407,3 +407,120 @@ the cell, the T and its gate drive with a behavioural amplifier, and no extracte
      - rd_n swings the full supply next to the floating bottom-plate strap, about 3.8 mV per 0.1 fF.
      - minor
      - rd_n runs beside rd, away from the bottom-plate strap, in every column alike.
+
+Review of the lock faults
+-------------------------
+
+A reading of the second cut found three ways in which the channel raises lock_done while the
+sampling rate is wrong. Each has a failing case and a planned fix, listed as F11 to F13. The three
+fixes change the architecture, so the changed plan was reviewed before any of it was built, by a
+reviewer who got only the specification and the changed plan. The reviewer worked the logic's
+sequences edge by edge and ran short single-thread ngspice runs of comparators of its own sizing
+(sky130A, 50 ohm sources with 1 pF pads), not of the design. Its findings are rows L1 to L8.
+
+Only the sequencer's part of F11 is built: a pair counts only when exactly one a_in fell before its
+a_ref, with the count read in Gray code as a_ref rises (L8). The pull-in, the window flag and the
+new first stages are not built, and each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F11
+     - A pump pulse ends at its bound (1.95 to 4.64 ns), and a pair whose first pulse timed out is
+       never shared, so a search that ends beyond the bound leaves vctrl where it is. At ff, 1.62 V,
+       105 C on commit 306488a the chain ran at 1.173 GS/s and never locked, and moving the trim
+       range only hid it. A stray A_in inside a search pair clears the detector and relaunches the
+       chain, so ref comes first and the bit is decided wrongly, which leaves about 6 ns of error.
+     - blocks fs_locked
+     - Search decisions and the lock count take only pairs with exactly one A_in before their
+       A_ref (built). Before lock_done, a pair whose pulse reached its bound still moves vctrl by a
+       bounded step in the right direction (not built; see L5 to L7).
+     - ``logic`` (stray A_in in a search pair, A_ref missing, A_in inside A_ref); the pull-in bench
+       is not written yet
+   * - F12
+     - lock_done is a count: it rises 21 pairs after enable whatever the detector says.
+     - blocks fs_locked in use
+     - lock_done after a run of valid servo pairs in which no pulse reached its bound and each was
+       shorter than a window of about 250 ps, flagged by the detector (not built; see L3 and L4).
+     - none yet
+   * - F13
+     - a_in's timing edge falls through a transmission gate into a NAND and a_ref's rises through
+       an inverter of another threshold, so 16 T follows the host's edge time, -156.4 ps from 0.1
+       ns to 2 ns edges at tt.
+     - degrades fs_locked; blocks it with 5 ns host edges
+     - First stages whose timing does not follow the edge time (not built; the plan's comparators
+       fail, see L1 and L2).
+     - ``edge_time`` at tt on the present design (note on the delay chain edge time)
+   * - L1
+     - The planned comparators against half the supply do not behave alike. At ss_m40, 1.62 V the
+       a_in comparator is left with its tail current in the device at vmid after its timing edge
+       and starves, 1.14 ns against 0.51 ns for a_ref in the reviewer's 20 uA sizing, so 16 T comes
+       out about 0.6 ns short.
+     - blocks fs_locked (ss_m40)
+     - Time both pins on the same direction of edge through identical first stages, for example an
+       A_ref that idles high and falls 16 ns after the fall of A_in, which changes the host's
+       protocol; or, keeping a rising A_ref, an LVT pair with tail headroom at 0.81 V and a row for
+       the static difference.
+     - ``edge_time`` at every corner, with the difference of the two path delays printed
+   * - L2
+     - The planned comparators leave -76 ps at tt, +55 ps at ss_m40 and -116 ps at sf_m40 between
+       0.1 ns and 2 ns edges, against 32 ps. A host whose logic swings to 1.98 V into a channel at
+       1.62 V puts the 0.81 V threshold at 41% of the swing, about -346 ps at 2 ns edges.
+     - fails the plan's own 32 ps row; blocks fs_locked if the host's logic rail is not vdd
+     - As L1; the pin table states host logic levels of 0 to vdd.
+     - ``edge_time`` at every corner and with the host rail at 1.98 V into 1.62 V
+   * - L3
+     - The f_s budget books 50 ps for the detector's static offset, but the detector's own runs give
+       207 ps in 16 T at ss_m40, so the budget sums to 344 ps against 300 ps.
+     - blocks fs_locked by the budget (the capture bench meets the row with 0.9% to spare)
+     - Find and cut the static offset to the budgeted 50 ps, then set the window.
+     - ``capture`` fs_ghz at ss_m40; ``pd_lone`` static_ps at every corner
+   * - L4
+     - The lock estimate assumed the loop settles to zero error, but it settles to the static offset
+       of 207 ps. With a 250 ps window at ss_m40 and a servo gain of 0.2 the flag rises only after 16
+       pairs, lock_done on pair 24, and at 215 ps on pair 32 (1.60 us).
+     - blocks lock_time (ss_m40) with the window 12% low
+     - Cut the offset first (L3); set the window's floor at the offset plus dither plus 50 ps.
+     - ``capture`` at ss_m40 printing the pair of lock_done and the settled error
+   * - L5
+     - After lock an A_ref early by less than the bound (1.95 ns or more) is not a late pair and is
+       shared at full gain. At ff_105 an A_ref 1.5 ns early moves 16 T by 0.8 to 1.07 ns, 5% to 7%
+       of f_s for the next capture.
+     - blocks fs_locked for an early A_ref between 0.25 and 1.95 ns
+     - After lock, share only pairs inside about twice the window, at a quarter of the gain.
+     - ``capture`` with A_ref 0.3, 1.0 and 1.9 ns early before the capture pair
+   * - L6
+     - With the pull-in built, a stray A_in in a servo pair before lock makes a late pair that is now
+       shared, and kicks vctrl 0.75 to 0.9 ns the wrong way at ss_m40.
+     - design-target miss (lock time)
+     - Hold the pump capacitor's charge until the sequencer has marked the pair valid, then share.
+     - ``capture`` with a stray A_in in a servo pair at ss_m40
+   * - L7
+     - The pull-in bench as planned starts 6 ns off with the trim held, beyond the servo's span
+       (1.5 trim steps either side, 1.44 to 2.4 ns in 16 T), so it fails even with the pull-in built.
+     - design-target miss (the bench cannot pass)
+     - State the span that the servo needs at every corner (the largest search residual plus the
+       offsets) and start the pull-in bench from the ends of that span.
+     - a chain bench printing the servo span at the code of the largest trim step, then the
+       pull-in bench
+   * - L8
+     - The a_in count was sampled as a_ref falls. A pair whose A_in is missing and whose stray A_in
+       falls while A_ref is high then reads as valid, and a search bit is decided on a pair with ref
+       far ahead of the tap.
+     - design-target miss
+     - Read the count as A_ref rises, in Gray code so that an A_in falling at that instant reads as
+       one count or the other (built).
+     - ``logic`` (A_in inside A_ref: fails on commit 95ea89e, passes after the change)
+
+The reviewer found sound: a missing A_ref never shares and costs two pairs; a stray A_in in a
+search pair is dropped; the first pair after enable; the count wrapping after eight missing A_refs,
+because every A_in clears the detector; the bounded step of a late pair, with no overshoot for a
+servo gain under 0.8; read mode, where wr_en keeps tap and ref from the detector; a window delay made
+by a replica element on vbp, which follows T through the search and pull-in; and the comparators'
+power (about 90 uW).

@@ -16,7 +16,7 @@ The host sends a_in and a_ref pairs at 20 MHz (a_in 4 ns high, a_ref rising 16 n
 
 ## Checks
 
-A pair counts when a_ref falls, but only if a_in fell exactly once since the previous fall of a_ref. The sequencer keeps a 3-bit count of the falls of a_in and compares it with the count it sampled at the previous a_ref, so a pair with a stray a_in and the pair after a missing a_ref, which carries two falls of a_in, change nothing. The testbench keeps its own count of the a_in it sent and checks every pair against it. Counted pair 0 settles the bias, pairs 1 to 4 each settle one trim bit, MSB first, and hold falls and cp_en rises as pair 4 ends, so pair 5 is the first pair with the pump on. lock_done rises as pair 20 ends (21 pairs after enable).
+A pair counts when a_ref falls, but only if a_in fell exactly once between the previous rise of a_ref and this one. The sequencer keeps a 3-bit count of the falls of a_in in Gray code, reads it as a_ref rises, and compares it with the count it read at the previous pair, so a pair with a stray a_in and the pair after a missing a_ref, which carries two falls of a_in, change nothing. An a_in that falls while a_ref is high counts for the next pair, because a_ref's timing edge is its rise, and the Gray code changes one bit per a_in, so a fall of a_in that meets the rise of a_ref is read as one count or the other. The testbench keeps its own count of the a_in it sent and checks every pair against it. Counted pair 0 settles the bias, pairs 1 to 4 each settle one trim bit, MSB first, and hold falls and cp_en rises as pair 4 ends, so pair 5 is the first pair with the pump on. lock_done rises as pair 20 ends (21 pairs after enable).
 
 | Case | Checks |
 |---|---|
@@ -27,6 +27,7 @@ A pair counts when a_ref falls, but only if a_in fell exactly once since the pre
 | missing a_ref in search | pair 0, 2 or 4 has no a_ref (targets 13, 7 and 1). No output moves on that pair or on the next, and the code, the handover and lock_done come one a_ref later, so hold falls after the sixth a_ref |
 | missing a_ref after lock | pair 23 has no a_ref. No output moves |
 | stray a_in in search | a second a_in, 4 ns high, rises 6 ns after the first falls in the pair that settles the MSB, for target 3. No output moves on that pair, the code found is 3, and hold falls after the sixth a_ref |
+| a_in inside a_ref | search pair 2 has no a_in before its a_ref, and one a_in falls while that a_ref is high (target 6). No output moves on that pair or on the next, which carries two falls, and hold falls after the seventh a_ref |
 
 The reset values are trim 1000, hold high, wr_en high, and cp_en, read_mode, ptr and lock_done low.
 
@@ -48,4 +49,4 @@ Every register of the RTL and of the cell models starts unknown. The test first 
 | `make logic LOGIC_NETLIST=build/logic/sequencer.yosys.v` | the bench on a plain Yosys netlist against the tt Liberty, built first, for use before the flow has run |
 | `signoff sim signoff/holdbank.toml logic --corner tt -D worker=logic` | the bench as sign-off runs it, with its figures judged |
 
-The logs of each run are under `build/logic` (or the run's own folder under sign-off), one per view and test. On commit 1f9148e the bench gave failures = 0, reset_unknowns = 0 and listed_misses = 0 with the routed netlist of `make flow`, in the work tree and in a clean clone. The planted fault `sequencer_lsb_first` makes the search settle its bits LSB first. Applied to a copy of the tree and rebuilt with `make rtl`, it gives 972 failures at RTL. The fault run does not rebuild the routed netlist, so the gate level still passes.
+The logs of each run are under `build/logic` (or the run's own folder under sign-off), one per view and test. On the working tree of the commit that reads the count in Gray code as a_ref rises, the bench gave failures = 0, reset_unknowns = 0 and listed_misses = 0 with the routed netlist of `make flow` (`signoff sim signoff/holdbank.toml logic --corner tt`). The a_in inside a_ref case gives failures against the sequencer of commit 95ea89e, which read the count as a_ref fell. The planted fault `sequencer_lsb_first` makes the search settle its bits LSB first. Applied to a copy of the RTL, it gives 1027 failures at RTL. The fault run does not rebuild the routed netlist, so the gate level still passes.
