@@ -121,3 +121,9 @@ The lock bench at the other seven crossings on commit b273627 (`signoff sim swee
 | tt_105 | 1.0041 | 1.0016 | 1.045 | 3 | 0.2 |
 
 Every crossing locks within 1.5 us and meets the f_s row, and no crossing misses a row in the benches run there, so none is kept as a row of its own. The closest is ss_m40_lowrc at 0.9892 GS/s. The transfer, pedestal and capture benches were not run at the crossings.
+
+## What failed at the crossings
+
+One crossing failed a row: ff, 1.62 V, 105 C did not lock on commit 306488a (1.173 GS/s at trim code 0, because the bounded pump discarded every pair), and the trim range moved in commit b273627 mended it (1.0063 GS/s at code 0). No block stopped working at any other crossing. The move of the trim range covers the case but not its cause, a pair beyond the pump bound that is never shared, which stands as the lock fault F11 of the design review and in `signoff/pending` (lock_pull_in).
+
+The lock sequence now runs in the capture bench of the sign-off. The `lock` bench of the servo channel stays, for `make crossed`, with the same pairs but without the channel's readout, and the runs above were made with it.
