@@ -110,7 +110,7 @@ The held samples sit below the input, because every write switch and the couplin
 
 ## Operation
 
-**Calibration.** While enable is low the sequencer holds vctrl at vb and the charge pump off. After enable the host sends A_in and A_ref pairs at 20 MHz. The first pair settles the bias, and on the falling edge of A_ref of each of the next four pairs the sequencer reads the phase detector's early flag and settles one bit of the 4-bit starving trim, MSB first. A pair counts only when A_in fell exactly once since the previous A_ref, so a pair with a stray A_in and the pair after a missing A_ref change nothing, and the search then ends one A_ref later. It then releases vctrl to the charge pump, and lock_done rises 16 pairs later (21 pairs, 1.05 us). The search reruns only when enable is taken low.
+**Calibration.** While enable is low the sequencer holds vctrl at vb and the charge pump off. After enable the host sends A_in and A_ref pairs at 20 MHz. The first pair settles the bias, and on the falling edge of A_ref of each of the next four pairs the sequencer reads the phase detector's early flag and settles one bit of the 4-bit starving trim, MSB first. After the fourth bit the sequencer releases vctrl to the charge pump, and lock_done rises 16 counted pairs later (21 pairs, 1.05 us). A pair counts only when A_in fell exactly once between the rise of the previous A_ref and the rise of its own, so a pair with a stray A_in and the pair after a missing A_ref change nothing, and the search and lock_done then come one or two pairs later. lock_done is still a count of pairs and does not watch the detector (see Open items). Raise enable while A_in, A_ref and rd_clk are idle, because enable reaches the sequencer's registers with no synchroniser. The search reruns only when enable is taken low.
 
 **Capture.** The leading edge of A_in closes all 16 write switches within about 1.2 ns, and every cell tracks the input. The input switch is boosted while write line 16 is high, so from then until the burst ends its gate sits a fixed voltage above the input and its resistance (about 10 to 20 ohm) does not follow the input level. The falling edge of A_in at t_in runs through a lead element and then down the delay chain, whose elements delay only falling edges, and opens write switch i at t_in + T_lead + i T. A_ref passes a gate of the same kind and an identical lead element, so the servo sets 16 T equal to the time from the falling edge of A_in to the rising edge of A_ref, and T is 1 ns when A_ref follows 16 ns later.
 
@@ -150,6 +150,14 @@ Every bench but flow is a plain ngspice deck in `benches/`, listed in the fragme
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its best figure, and every part of the specification that is not built yet: the behavioural model and the fault that goes with it. It also lists the two skew stretch rows, and the bandwidth row of the drawn array's own sign-off, whose bench holds the array with the readout amplifier's schematic. CI prints it after every sign-off run.
+`signoff/pending` lists every row that is not met, with its best figure, and every part of the specification that is not built yet, and CI prints it after every sign-off run. The parts not built are the behavioural model with its rows and fault, and the sequencer's own power in the power row. It also lists the two skew stretch rows and these faults of the lock, each with its review in the design review (review of the lock faults):
 
-One item is open outside that list: the whole CI takes far more than the 150 minutes of single-thread simulation time that a 2-core CI machine allows (see Benches and the note on CI time).
+| Item | What is wrong | State |
+|---|---|---|
+| lock_pull_in | a pair whose pump pulse reached its bound is never shared, so a search that ends beyond the bound leaves the servo dead | pairs without exactly one A_in are dropped (built); the pull-in is not built |
+| lock_done_count | lock_done is a count of pairs | the window flag is not built, and the detector's static offset (207 ps at ss_m40) must be cut first |
+| lock_edge_time | 16 T follows the host's edge time, -322 to +47 ps from 0.1 ns to 2 ns edges over the corners | the planned comparators failed review; first stages timed on the same direction of edge are still to be designed |
+| lock_early_ref | after lock an A_ref early by less than the pump bound is shared at full gain | not built |
+| sequencer_read_mode_crossing | read_mode gates the registers on a_ref's falling edge with no synchroniser | every readout in the benches starts after lock_done |
+
+Until these are built, send A_in and A_ref edges of 0.1 ns or less (a kit buffer beside the pins), never an A_ref early after lock_done, and start a readout only after lock_done.
