@@ -16,40 +16,41 @@ Holdbank is a 16-cell switched-capacitor waveform memory for SKY130. It records 
 
 ## Results
 
-The figures below are from the sign-off run of `make test` on a clean clone of commit b273627 with an empty HOME (five corners, 10 fixed-seed mismatch samples at tt). The sampling array is simulated from its extracted layout, and the readout amplifier, the delay chain and the phase detector from their schematics. The channel's sign-off (`signoff/holdbank.toml`) ended in SIGNOFF OPEN: every built row is met at every corner, the planted circuit fault is caught, and the rows that are open are those of the parts not built yet. The drawn array's own sign-off (`signoff/sampling_array.toml`) ended in SIGNOFF OPEN: DRC in both decks, LVS, extraction and the planted layout fault passed, and its bandwidth row is open only because its bench holds the array with the amplifier's schematic. The model that the specification asks for is not built yet.
+The figures below are from the sign-off run of `make test` on a clean clone of commit d456049 with an empty HOME (five corners, 10 fixed-seed mismatch samples at tt), which took 61 minutes on the idle eight-core machine. The sampling array is simulated from its extracted layout, and the readout amplifier, the delay chain and the phase detector from their schematics. The channel's sign-off (`signoff/holdbank.toml`) ended in SIGNOFF OPEN: 17 of its 18 binding rows are met at every corner, the model's row is open because the model is not built yet, and the planted circuit fault and the planted logic fault are caught. The drawn array's own sign-off (`signoff/sampling_array.toml`) ended in SIGNOFF PASS: DRC in both decks, LVS, extraction, its bandwidth row on the extracted array alone and the planted layout fault.
 
-| Row | Limit | Worst | Margin | Where | Range over corners or samples | Run |
-|---|---|---|---|---|---|---|
-| Locked f_s, 15/(t16 - t1), worst of locked, after a dropped or early A_ref and after a 4 us gap | 0.98 to 1.02 GS/s | 0.9910 GS/s | 1.1% of f_s | ss_m40 | 0.9910 to 1.0064 | sign-off run of b273627 |
-| Trim search plus lock from enable | at most 1.5 us | 1.045 us | 0.45 us | every corner | 1.045 | sign-off run of b273627 |
-| Input bandwidth from 50 ohm, worst cell and level | at least 500 MHz | 1192 MHz | 692 MHz | fs_105 | 1192 to 2061 | sign-off run of b273627, both configurations |
-| Offset spread, pedestal removed | at most 1.5 mV rms | 0.96 mV | 0.54 mV | tt sample 3 | 0.65 to 0.96 | sign-off run of b273627 |
-| Gain spread | at most 0.2% rms | 0.017% | 0.18% | sf_m40 | 0.006 to 0.017 | sign-off run of b273627 |
-| Nonlinearity | at most 0.3% FS | 0.033% | 0.27% | sf_m40 | 0.010 to 0.033 | sign-off run of b273627 |
-| Readout settling to 0.5 mV after a 20 ns reset, 2 pF | at most 70 ns | 33.6 ns | 36 ns | fs_105 | 25.4 to 33.6 | sign-off run of b273627 |
-| Amplifier phase margin, reset and read | at least 60 deg | 64.9 deg | 4.9 deg | ff_105 | 64.9 to 78.4 | sign-off run of b273627 |
-| Supply power, worst mode | at most 1.5 mW at tt | 1.03 mW | 0.47 mW | tt (capture) | | sign-off run of b273627 |
-| Function at tt, sine-fit residual | at most 3 mV | 1.40 mV | 1.60 mV | tt | | sign-off run of b273627 |
-| Function at every corner, sine-fit residual | at most 6 mV | 1.97 mV | 4.03 mV | fs_105 | 0.77 to 1.97 | sign-off run of b273627 |
-| Held-sample rate over write-line rate (own row) | 0.99 to 1.01 | 0.9972 | 0.72% | fs_105 | 0.9972 to 0.9987 | sign-off run of b273627 |
-| Systematic skew, no mismatch (own stretch row) | at most 5 ps | 50.0 ps, missed | | fs_105 | 31.4 to 50.0 | sign-off run of b273627 |
-| Sampling skew under mismatch (stretch) | at most 10 ps | 64.3 ps, missed | | tt sample 7 | 23.5 to 64.3 | sign-off run of b273627 |
-| Sequencer setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.632 ns | 0.632 ns | slow | 0.632 to 1.686 | flow bench on 1f9148e |
-| Sequencer hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.129 ns | 0.129 ns | fast | 0.129 to 0.628 | flow bench on 1f9148e |
-| Sequencer detailed-route violations | 0 | 0 | | | | flow bench on 1f9148e |
-| Sequencer logic bench, RTL and routed netlist | 0 failures | 0 | | | | logic bench on 1f9148e |
-| Sequencer outputs unknown after reset, RTL and routed netlist | 0 | 0 | | | | logic bench on 1f9148e |
-| Model agreement, SNDR (stretch) | | not built yet | | | | |
+| Row | Limit | Worst | Margin | Where | Range over corners or samples | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Locked f_s, 15/(t16 - t1), worst of locked, after a dropped or early A_ref and after a 4 us gap | 0.98 to 1.02 GS/s | 0.9910 GS/s | 1.1% of f_s | ss_m40 | 0.9910 to 1.0067 | extracted array, other leaves schematic | sign-off run of d456049 |
+| Trim search plus lock from enable | at most 1.5 us | 1.045 us | 0.45 us | ss_m40 | 1.045 | the same | sign-off run of d456049 |
+| Input bandwidth from 50 ohm, worst cell and level, beside the amplifier | at least 500 MHz | 1192 MHz | 692 MHz | fs_105 | 1192 to 2044 | extracted array, amplifier schematic | sign-off run of d456049 |
+| Input bandwidth from 50 ohm, the drawn array alone | at least 500 MHz | 1191 MHz | 691 MHz | fs_105 | 1191 to 2042 | extracted array | sign-off run of d456049 |
+| Offset spread, pedestal removed | at most 1.5 mV rms | 0.92 mV | 0.58 mV | tt sample 5 | 0.64 to 0.92 | extracted array, other leaves schematic | sign-off run of d456049 |
+| Gain spread | at most 0.2% rms | 0.023% | 0.18% | sf_m40 | 0.005 to 0.023 | the same | sign-off run of d456049 |
+| Nonlinearity | at most 0.3% FS | 0.031% | 0.27% | sf_m40 | 0.007 to 0.031 | the same | sign-off run of d456049 |
+| Readout settling to 0.5 mV after a 20 ns reset, 2 pF | at most 70 ns | 33.6 ns | 36 ns | fs_105 | 25.4 to 33.6 | the same | sign-off run of d456049 |
+| Amplifier phase margin, reset and read | at least 60 deg | 64.9 deg | 4.9 deg | ff_105 | 64.9 to 78.4 | amplifier schematic | sign-off run of d456049 |
+| Supply power, worst mode | at most 1.5 mW at tt | 1.00 mW | 0.50 mW | tt (calibration) | | extracted array, other leaves schematic, sequencer's buffers only | sign-off run of d456049 |
+| Function at tt, sine-fit residual | at most 3 mV | 1.47 mV | 1.53 mV | tt | | extracted array, other leaves schematic | sign-off run of d456049 |
+| Function at every corner, sine-fit residual | at most 6 mV | 2.12 mV | 3.88 mV | fs_105 | 0.81 to 2.12 | the same | sign-off run of d456049 |
+| Held-sample rate over write-line rate (own row) | 0.99 to 1.01 | 0.9971 | 0.71% | fs_105 | 0.9971 to 0.9990 | the same | sign-off run of d456049 |
+| Sequencer logic bench, RTL and routed netlist | 0 failures | 0 | | | | RTL and routed netlist | sign-off run of d456049 |
+| Sequencer outputs unknown after reset, RTL and routed netlist | 0 | 0 | | | | the same | sign-off run of d456049 |
+| Sequencer setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.184 ns | 0.184 ns | slow | | routed layout | sign-off run of d456049 |
+| Sequencer hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.149 ns | 0.149 ns | fast | | routed layout | sign-off run of d456049 |
+| Sequencer detailed-route violations | 0 | 0 | | | | routed layout | sign-off run of d456049 |
+| Systematic skew, no mismatch (own stretch row) | at most 5 ps | 50.0 ps, missed | | fs_105 | 31.4 to 50.0 | chain schematic | sign-off run of d456049 |
+| Sampling skew under mismatch (stretch) | at most 10 ps | 64.3 ps, missed | | tt sample 7 | 23.5 to 64.3 | chain schematic | sign-off run of d456049 |
+| Model agreement, SNDR (stretch) | | not built yet | | | | | |
 
-Every analog row above is on the extracted array. The sequencer's rows come from its routed layout (see the note on the sequencer flow), from `make flow` and `signoff sim signoff/holdbank.toml flow --corner tt` (and `logic`) on a clean clone of commit 1f9148e, not from the sign-off run of b273627. The power figure leaves out the sequencer's flip-flops, which run as RTL in Icarus, and keeps their kit output buffers. In the capture runs every corner gave 16 read pulses, and the fitted amplitude was 1.9% to 2.6% under that of the written sine: the read gain is about 0.984 (transfer, tt), 1.6% under one, because the unselected bottom plates still couple a little to the read bus (see the notes on the read bus coupling and on the read switch). Cell 1 and cells 2 to 16 have the same gain within 0.02% at every corner. The held samples run at 0.9972 to 0.9987 of the write-line rate, so the rate of the user's samples is within the 2% of the f_s row at every corner (worst 0.9897 GS/s at ss_m40, from 0.99096 times 0.99874, 1.03% under 1 GS/s).
+In the capture runs every corner gave 16 read pulses, and the fitted amplitude was 1.9% to 2.6% under that of the written sine: the read gain is about 0.984 (transfer, tt), 1.6% under one, because the unselected bottom plates still couple a little to the read bus (see the notes on the read bus coupling and on the read switch). The smallest gap from rst falling to a read line rising was 1.57 to 3.80 ns over the corners. The locked write-line rate before the drop was 0.9911 to 1.0043 GS/s. The servo gain per pair was 0.52 to 0.74 at tt, ff_105, sf_m40 and fs_105, within the plan's 0.2 to 0.8, and was not readable at ss_m40, where every servo pair's error about its settled value was under the 50 ps that the measure needs. The power is worst in calibration at tt (1.00 mW, against 0.95 mW in the capture window and 0.88 mW in the readout), and it leaves out the sequencer's flip-flops, which run as RTL in Icarus, but keeps their kit output buffers. The held samples run at 0.9971 to 0.9990 of the write-line rate of the same ramp capture. The power and the capture figures are from the merged capture bench, whose capture pair now follows the 4 us gap.
 
-The design targets of the review of the first cut are met, except three. The phase margin is 64.9 deg at ff_105 against a 65 deg target; the systematic skew misses its 5 ps stretch row, because the steered chain element that met it is not in the design; and the held samples run at 0.9897 GS/s at ss_m40 (0.99096 locked times 0.99874), 1.03% under 1 GS/s against the 1% target, since the trim change of commit b273627 left the locked rate there 0.1 points lower (0.9917 on commit 306488a). The write lines are within 1% at every locked corner, the bandwidth is 1305 MHz at ss_m40 (600 MHz target), settling is at most 33.6 ns (50 ns target), and the power at tt is 1.03 mW (1.2 mW target).
+The design targets of the review of the first cut are met, except three. The phase margin is 64.9 deg at ff_105 against a 65 deg target; the systematic skew misses its 5 ps stretch row, because the steered chain element that met it is not in the design; and the locked write lines run at 0.9911 GS/s at ss_m40, 0.9% under 1 GS/s, close to the 1% target, from the detector's static offset there (see the design review, L3). The bandwidth is 1303 MHz at ss_m40 (600 MHz target), settling is at most 33.6 ns (50 ns target), and the power at tt is 1.00 mW (1.2 mW target).
 
-The crossed corners are in the note on crossed corners. The lock failed at ff, 1.62 V and 105 C on commit 306488a, where the trim range ended with the chain 17% fast and the bounded pump discarded every pair. Commit b273627 moves the trim range (see the note on the trim range), and the lock bench then gave 1.0063 GS/s worst at that crossing, at code 0 (`lock` at ff_105_1v62 of `sweeps/crossed.toml`, working tree of commit b273627, extracted array and chain schematic).
+The crossed corners are in the note on crossed corners. The lock failed at ff, 1.62 V and 105 C on commit 306488a, where the trim range ended with the chain 17% fast and the bounded pump discarded every pair. Commit b273627 moves the trim range (see the note on the trim range), and the lock bench then gave 1.0063 GS/s worst at that crossing, at code 0 (`lock` at ff_105_1v62 of `sweeps/crossed.toml`, working tree of commit b273627, extracted array and chain schematic). The cause stands as the lock fault lock_pull_in (see Open items).
 
 ![50 MHz capture at tt](doc/capture.png)
 
-The plot shows the 16 read values of the tt capture of the sign-off run of commit b273627 over the input at vin. The read values sit about 45 mV below the input, which is the common pedestal of the extracted array (-47.7 mV in the pedestal bench at tt without mismatch, commit d099cea).
+The plot shows the 16 read values of the tt capture of the sign-off run of d456049 over the input at vin. The read values sit about 45 mV below the input, which is the common pedestal of the extracted array (-47.8 mV in the pedestal bench at tt without mismatch, working tree of commit 072b3b6).
 
 ### Plan budgets that are missed
 
@@ -61,7 +62,7 @@ These are targets of the plan, not rows of the specification, and each has a des
 | Amplifier DC gain | at least 66 dB | 42.4 dB at fs_105, 54.8 dB at ss_m40 | readout_amp-dc-gain |
 | Amplifier slew rate | at least 100 V/us | 63 to 73 V/us | readout_amp-readout-settling |
 | Amplifier and bias power at tt | 0.65 mW | 0.74 mW | readout_amp-power |
-| Servo gain per pair | 0.2 to 0.8 | 0.95 at ff_105 | delay_chain-lock-bench |
+| Detector static offset in the f_s budget | 50 ps | lock_error_ps of 191 ps at ss_m40 (capture, sign-off run of d456049) | design review, L3 |
 | Trim LSB | at most 6% of T | largest step 7.9% at tt and 10.1% at ff_105_1v62 (`lock_search` on the chain schematic, commit 3f7aae9) | delay_chain-trim-range |
 | Element delay spread under mismatch | 1% rms | about 3% rms | delay_chain-skew |
 
@@ -89,7 +90,7 @@ Longer runs are make targets kept out of CI, and their results are recorded in `
 | `make schematic-compare` | netgen and a parameter check of each drawn leaf against the generated sheet it replaced |
 | `make layout-png` | the PNG of the array layout in `doc/` |
 
-`make test` on a clean clone of commit b273627 took 68 minutes on 8 cores, and CI printed 425 minutes of ngspice time, the sum of the wall times of its runs with eight runs at a time (capture 111, transfer 103, lock 96, pedestal 45, bandwidth 27 in both configurations, readout 21, skew 20, amp_loop 3). That is still far over the 150 minutes that a 2-core CI machine allows, and it is open: the note on CI time gives each bench's cost and the cuts that were tried, kept and refused. While you design, run one bench at one corner, for example `signoff sim signoff/holdbank.toml readout --corner tt -D worker=NAME`, which keeps its runs in `build/signoff/holdbank-NAME.sim.readout`.
+`make test` on a clean clone of commit d456049 took 61 minutes on the idle eight-core machine, within the 75 minutes that CI allows, and CI printed 403 minutes of ngspice time, the sum of the wall times of its runs with eight runs at a time (capture 207, transfer 101, pedestal 40, readout 24, skew 23, amp_loop 4, bandwidth 4 in both configurations). That is over the aim of 330 minutes, which leaves room for the model bench and its fault, and the note on CI time gives each bench's cost and the cuts that were tried, kept and refused. While you design, run one bench at one corner, for example `signoff sim signoff/holdbank.toml readout --corner tt -D worker=NAME`, which keeps its runs in `build/signoff/holdbank-NAME.sim.readout`.
 
 ## Pins
 

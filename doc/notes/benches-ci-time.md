@@ -70,3 +70,21 @@ Each cut was run at tt against the same bench before it, with `signoff sim ... -
 | the same | transfer | 1470 s and 1142 s | gain_spread_pct 0.0062 and 0.0071, nonlinearity_pct 0.0115 and 0.0123, held_rate_ratio 0.99784 and 0.99787 | yes |
 
 Each figure moved by less than a tenth of its margin to the specification's limit. The figures of the bandwidth and cell benches are from commit 072b3b6 and the working tree after it. The sequencer's gate netlist stays out of the channel deck, because it costs 2.2 times per step there.
+
+## Sign-off run of d456049
+
+`make test` on a clean clone of commit d456049 with an empty HOME took 61 minutes on the idle eight-core machine, within the 75 minutes. It printed 403 minutes:
+
+| Bench | Runs | Minutes, b273627 | Minutes, d456049 |
+|---|---|---|---|
+| capture (with the lock sequence from d456049) | 5 | 111 | 207 |
+| lock | 5 | 96 | not run |
+| transfer | 5 | 103 | 101 |
+| pedestal | 10 | 45 | 40 |
+| readout | 5 | 21 | 24 |
+| skew | 15 | 20 | 23 |
+| amp_loop | 5 | 3 | 4 |
+| bandwidth, both configurations | 10 | 27 | 4 |
+| total | | 425 | 403 |
+
+The build before the sign-off also takes the sequencer through the OpenROAD flow (about 3 minutes), and the logic and flow benches take seconds. The merged capture bench costs 41 minutes a run with eight runs at a time, against 35 minutes alone at tt (2075 s, working tree of commit 91379e1), so it is the longest run and sets the wall time. The total stays over the aim of 330 minutes. In this run the merged bench cost as much as the two benches apart in the run of b273627 (207 minutes against 111 plus 96), because the 34 pairs up to the gap, which the old capture bench ran only 24 of, now come before every capture, and the run is 7.5 us long. The saving is in the bandwidth and cell benches (about 30 minutes). The cuts left weaken a check or its accuracy, as before, and none was made.

@@ -25,15 +25,15 @@ The flow repairs and reports at two corners at once (CORNERS = slow fast), with 
 
 | Figure | Slow | Fast | Printed | Limit |
 |---|---|---|---|---|
-| setup_slack_ns | 0.632 | 1.686 | 0.632 | at least 0 |
-| hold_slack_ns | 0.628 | 0.129 | 0.129 | at least 0 |
+| setup_slack_ns | 0.184 | 1.632 | 0.184 | at least 0 |
+| hold_slack_ns | 0.701 | 0.149 | 0.149 | at least 0 |
 | route_violations | | | 0 | at most 0 |
 
-The worst setup path is the crossing of read_mode into the trim registers, against its 4 ns bound. The worst path against a clock is early into trim, with 0.91 ns at the slow corner. report_checks from the a_in clock to the a_ref clock on the same database and extraction shows the count of a_in reaching trim through the pair check 4.2 ns after a_in falls at the slow corner, which leaves 15.3 ns of its 20 ns (18.5 ns at the fast corner). The worst hold path is the feedback of the count's lowest bit onto itself at the fast corner. These figures are from `make flow` and the bench (`signoff sim signoff/holdbank.toml flow --corner tt`) on a clean clone of commit 1f9148e with an empty HOME, and the flow in the work tree gave the same routed netlist. The flow took 173 s on the clone and 180 s in the work tree, with 2 cores on an 8-core machine. The bench takes 3 s.
+The worst setup path runs from the register that reads the Gray count of a_in as a_ref rises, through the Gray decode and the pair check, into the pair count and the trim registers as a_ref falls, which is half a period of a_ref (its 4 ns high time) at the slow corner. The crossing of read_mode into the trim registers comes next, with 0.30 ns against its 4 ns bound. The worst hold path is the feedback of the binary count of a_in onto itself at the fast corner. These figures are from the flow bench of the sign-off run of `make test` on a clean clone of commit d456049 (the timing logs of `build/flow/timing`). The flow took about 3 minutes with 2 cores, and the bench takes 3 s.
 
 ## Crossings in the RTL
 
-Three signals reach registers without a synchroniser, and the constraints rely on the host to keep them apart from the clock edges. read_mode, set by ptr_clk, gates the pair count and the trim search on the falling edge of a_ref. If the host starts a readout while the search is still running and the first rise of rd_clk falls close to a falling edge of a_ref, some a_ref registers can take the new read_mode and others the old one, which leaves the pair count and the trim code out of step. Once lock_done is high those registers no longer change, so a readout after lock is safe. The count of a_in falls is read on the falling edge of a_ref, which the host sends 20 ns after a_in falls. A stray a_in that falls less than about 5 ns before a_ref falls can be sampled while the count changes. The count is binary, so the sample can then be any value, and that pair and the next can be taken or dropped wrongly. The rise of enable releases every register at once, so it must come while a_in, a_ref and ptr_clk are idle, as the capture bench does.
+Three signals reach registers without a synchroniser, and the constraints rely on the host to keep them apart from the clock edges. read_mode, set by ptr_clk, gates the pair count and the trim search on the falling edge of a_ref. If the host starts a readout while the search is still running and the first rise of rd_clk falls close to a falling edge of a_ref, some a_ref registers can take the new read_mode and others the old one, which leaves the pair count and the trim code out of step. Once lock_done is high those registers no longer change, so a readout after lock is safe. The count of a_in falls is read in Gray code as a_ref rises, 16 ns after a normal a_in falls. A stray a_in that falls as a_ref rises changes one bit of the Gray code, so the sample is one count or the other, and the pair is judged as if that a_in came just before or just after a_ref. The rise of enable releases every register at once, so it must come while a_in, a_ref and ptr_clk are idle, as the capture bench does.
 
 ## Problems met
 
