@@ -57,7 +57,7 @@ foreach edge_value 0.1n 1n 2n
     quit 1
   end
 
-  * offset that the servo adds to 16 T, as in the lead paths bench
+  * offset that the servo adds to 16 T, taken as in lead_paths.sp
   let offsets[k] = ((t_ref_n - t_aref) - (t_tap_n - t_in) + (t16 - t0)) * 1e12
   let k = k + 1
 end

@@ -136,3 +136,12 @@ def test_missing_and_garbled_waveforms_fail(tmp_path):
     short.write_text("time out rd_clk\n0 0.6\n1e-9 0.7\n")
     with pytest.raises(MeasureError):
         read_wrdata(short)
+
+
+def test_missing_lock_waves_fail(tmp_path, monkeypatch):
+    # the lock figures come from the same run, so a run without its lock waves must fail
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    (tmp_path / "readout.txt").write_text("time v(out)\n0 0.6\n1e-9 0.6\n")
+    with pytest.raises(capture.MeasureError, match="lock"):
+        capture.main()
