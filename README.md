@@ -27,7 +27,7 @@ The figures below are from the sign-off run of `make test` on a clean clone of c
 | Offset spread, pedestal removed | at most 1.5 mV rms | 0.92 mV | 0.58 mV | tt sample 5 | 0.64 to 0.92 | extracted array, other leaves schematic | sign-off run of d456049 |
 | Gain spread | at most 0.2% rms | 0.023% | 0.18% | sf_m40 | 0.005 to 0.023 | the same | sign-off run of d456049 |
 | Nonlinearity | at most 0.3% FS | 0.031% | 0.27% | sf_m40 | 0.007 to 0.031 | the same | sign-off run of d456049 |
-| Readout settling to 0.5 mV after a 20 ns reset, 2 pF | at most 70 ns | 33.6 ns | 36 ns | fs_105 | 25.4 to 33.6 | the same | sign-off run of d456049 |
+| Readout settling to 0.5 mV after a 20 ns reset, 2 pF, vin quiet during readout | at most 70 ns | 33.6 ns | 36 ns | fs_105 | 25.4 to 33.6 | the same | sign-off run of d456049 |
 | Amplifier phase margin, reset and read | at least 60 deg | 64.9 deg | 4.9 deg | ff_105 | 64.9 to 78.4 | amplifier schematic | sign-off run of d456049 |
 | Supply power, worst mode | at most 1.5 mW at tt | 1.00 mW | 0.50 mW | tt (calibration) | | extracted array, other leaves schematic, sequencer's buffers only | sign-off run of d456049 |
 | Function at tt, sine-fit residual | at most 3 mV | 1.47 mV | 1.53 mV | tt | | extracted array, other leaves schematic | sign-off run of d456049 |
@@ -100,7 +100,7 @@ Longer runs are make targets kept out of CI, and their results are recorded in `
 | vin | input | 0.6 to 1.2 V | analog input from a 50 ohm source |
 | vb, vc | input | 0.6 V | readout and write references, tied together at the host |
 | ibias | input | 10 uA | sourced into a diode-connected NMOS in readout_amp |
-| enable | input | logic | low resets the sequencer and precharges vctrl to vb |
+| enable | input | logic | low resets the sequencer and precharges vctrl to vb. Hold enable low while vdd ramps up, because the sequencer has no power-on reset |
 | a_in | input | logic, 4 ns high | its falling edge starts the burst |
 | a_ref | input | logic, 4 ns high | rises 16 ns after the falling edge of a_in; 20 MHz pairs while calibrating |
 | rd_clk | input | logic, 20 ns high | 10 MHz, 17 pulses per readout |
@@ -115,7 +115,7 @@ The held samples sit below the input, because every write switch and the couplin
 
 **Capture.** The leading edge of A_in closes all 16 write switches within about 1.2 ns, and every cell tracks the input. The input switch is boosted while write line 16 is high, so from then until the burst ends its gate sits a fixed voltage above the input and its resistance (about 10 to 20 ohm) does not follow the input level. The falling edge of A_in at t_in runs through a lead element and then down the delay chain, whose elements delay only falling edges, and opens write switch i at t_in + T_lead + i T. A_ref passes a gate of the same kind and an identical lead element, so the servo sets 16 T equal to the time from the falling edge of A_in to the rising edge of A_ref, and T is 1 ns when A_ref follows 16 ns later.
 
-**Readout.** Send 17 pulses of rd_clk at 10 MHz, 20 ns high, and sample out 75 ns after each falling edge. The first rising edge enters read mode. wr_en then blocks A_in and A_ref, M_in opens, and M_out closes after it. While rd_clk is high the reset switch holds out and the read bus at vb. When rd_clk falls, the reset switch opens, and 1.57 to 3.80 ns later, depending on the corner, rd_en closes the read switch of the cell that the pointer selects (nonoverlap_ns of the `capture` bench in the sign-off run of d456049, amplifier schematic). The pointer and read mode step on ptr_clk, which readout_amp forms as rd_clk AND NOT rd_en, so the pointer can only move after rd_en has fallen. The 17th rising edge ends read mode. Readout is destructive, and the cells keep their samples only until the next A_in.
+**Readout.** Send 17 pulses of rd_clk at 10 MHz, 20 ns high, and sample out 75 ns after each falling edge. The first rising edge enters read mode. wr_en then blocks A_in and A_ref, M_in opens, and M_out closes after it. While rd_clk is high the reset switch holds out and the read bus at vb. When rd_clk falls, the reset switch opens, and 1.57 to 3.80 ns later, depending on the corner, rd_en closes the read switch of the cell that the pointer selects (nonoverlap_ns of the `capture` bench in the sign-off run of d456049, amplifier schematic). The pointer and read mode step on ptr_clk, which readout_amp forms as rd_clk AND NOT rd_en, so the pointer can only move after rd_en has fallen. The 17th rising edge ends read mode. Readout is destructive, and the cells keep their samples only until the next A_in. M_in is open during readout, but vin still reaches out through it, so a fast input that keeps running through readout moves the read values by more than the 0.5 mV settling band. A 100 MHz sine on vin from the eighth read on fails in this way at tt on the whole channel, and no bench of the project covers the case. The settling figure of the results table holds with vin quiet during readout.
 
 **Idle gap.** lock_done is a count and does not watch vctrl, which droops through the leakage of its capacitor while no pairs arrive. Send the capture pair within 4 us of the previous pair. After a longer gap, take enable low and relock.
 
