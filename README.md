@@ -115,7 +115,7 @@ The held samples sit below the input, because every write switch and the couplin
 
 **Capture.** The leading edge of A_in closes all 16 write switches within about 1.2 ns, and every cell tracks the input. The input switch is boosted while write line 16 is high, so from then until the burst ends its gate sits a fixed voltage above the input and its resistance (about 10 to 20 ohm) does not follow the input level. The falling edge of A_in at t_in runs through a lead element and then down the delay chain, whose elements delay only falling edges, and opens write switch i at t_in + T_lead + i T. A_ref passes a gate of the same kind and an identical lead element, so the servo sets 16 T equal to the time from the falling edge of A_in to the rising edge of A_ref, and T is 1 ns when A_ref follows 16 ns later.
 
-**Readout.** Send 17 pulses of rd_clk at 10 MHz, 20 ns high, and sample out 75 ns after each falling edge. The first rising edge enters read mode. wr_en then blocks A_in and A_ref, M_in opens, and M_out closes after it. While rd_clk is high the reset switch holds out and the read bus at vb. When rd_clk falls, the reset switch opens, and 1.57 to 3.80 ns later, depending on the corner, rd_en closes the read switch of the cell that the pointer selects (nonoverlap_ns of the `capture` bench in the sign-off run of d456049, amplifier schematic). The pointer and read mode step on ptr_clk, which readout_amp forms as rd_clk AND NOT rd_en, so the pointer can only move after rd_en has fallen. The 17th rising edge ends read mode. Readout is destructive, and the cells keep their samples only until the next A_in. M_in is open during readout, but vin still reaches out through it, so a fast input that keeps running through readout moves the read values by more than the 0.5 mV settling band. A 100 MHz sine on vin from the eighth read on fails in this way at tt on the whole channel, and no bench of the project covers the case. The settling figure of the results table holds with vin quiet during readout.
+**Readout.** Send 17 pulses of rd_clk at 10 MHz, 20 ns high, and sample out 75 ns after each falling edge. The first rising edge enters read mode. wr_en then blocks A_in and A_ref, M_in opens, and M_out closes after it. While rd_clk is high the reset switch holds out and the read bus at vb. When rd_clk falls, the reset switch opens, and 1.57 to 3.80 ns later, depending on the corner, rd_en closes the read switch of the cell that the pointer selects (nonoverlap_ns of the `capture` bench in the sign-off run of d456049, amplifier schematic). The pointer and read mode step on ptr_clk, which readout_amp forms as rd_clk AND NOT rd_en, so the pointer can only move after rd_en has fallen. The 17th rising edge ends read mode. Readout is destructive, and the cells keep their samples only until the next A_in. vin still reaches out through the open M_in, so a fast input that keeps running through readout moves the read values by more than the 0.5 mV settling band. A 100 MHz sine on vin from the eighth read on failed in this way in one run of the whole channel at tt (extracted array, other leaves schematic), which is not one of the benches. The settling figure of the results table holds with vin quiet during readout.
 
 **Idle gap.** lock_done is a count and does not watch vctrl, which droops through the leakage of its capacitor while no pairs arrive. Send the capture pair within 4 us of the previous pair. After a longer gap, take enable low and relock.
 
