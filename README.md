@@ -90,7 +90,7 @@ Longer runs are make targets kept out of CI, and their results are recorded in `
 | `make schematic-compare` | netgen and a parameter check of each drawn leaf against the generated sheet it replaced |
 | `make layout-png` | the PNG of the array layout in `doc/` |
 
-`make test` on a clean clone of commit d456049 took 61 minutes on the idle eight-core machine, within the 75 minutes that CI allows, and CI printed 403 minutes of ngspice time, the sum of the wall times of its runs with eight runs at a time (capture 207, transfer 101, pedestal 40, readout 24, skew 23, amp_loop 4, bandwidth 4 in both configurations). That is over the aim of 330 minutes, which leaves room for the model bench and its fault, and the note on CI time gives each bench's cost and the cuts that were tried, kept and refused. While you design, run one bench at one corner, for example `signoff sim signoff/holdbank.toml readout --corner tt -D worker=NAME`, which keeps its runs in `build/signoff/holdbank-NAME.sim.readout`.
+`make test` on a clean clone of commit 2317072 took about 47 minutes on the idle eight-core machine, within the 75 minutes that CI allows, and CI printed 331 minutes of ngspice time, the sum of the wall times of its runs with eight runs at a time (capture 173, transfer 83, pedestal 28, readout 21, skew 20, amp_loop 3, bandwidth 2 in both configurations). The same decks printed 403 minutes in the 61-minute run of d456049. That is over the aim of 330 minutes, which leaves room for the model bench and its fault, and the note on CI time gives each bench's cost and the cuts that were tried, kept and refused. While you design, run one bench at one corner, for example `signoff sim signoff/holdbank.toml readout --corner tt -D worker=NAME`, which keeps its runs in `build/signoff/holdbank-NAME.sim.readout`.
 
 ## Pins
 

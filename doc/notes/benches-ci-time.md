@@ -88,3 +88,20 @@ Each figure moved by less than a tenth of its margin to the specification's limi
 | total | | 425 | 403 |
 
 The build before the sign-off also takes the sequencer through the OpenROAD flow (about 3 minutes), and the logic and flow benches take seconds. The merged capture bench costs 41 minutes a run with eight runs at a time, against 35 minutes alone at tt (2075 s, working tree of commit 91379e1), so it is the longest run and sets the wall time. The total stays over the aim of 330 minutes. In this run the merged bench cost as much as the two benches apart in the run of b273627 (207 minutes against 111 plus 96), because the 34 pairs up to the gap, which the old capture bench ran only 24 of, now come before every capture, and the run is 7.5 us long. The saving is in the bandwidth and cell benches (about 30 minutes). The cuts left weaken a check or its accuracy, as before, and none was made.
+
+## Sign-off run of 2317072
+
+`make test` on a clean clone of commit 2317072 with an empty HOME took about 47 minutes on the idle eight-core machine, and the holdbank sign-off itself 43 minutes (2570 s). The decks are those of d456049, because the commits between them change only documents, signoff/pending, one pytest case and a comment in a deck that no row runs. The figures of the stretch rows came out the same. It printed 331 minutes, still over the aim of 330:
+
+| Bench | Runs | Minutes, d456049 | Minutes, 2317072 |
+|---|---|---|---|
+| capture | 5 | 207 | 173 |
+| transfer | 5 | 101 | 83 |
+| pedestal | 10 | 40 | 28 |
+| readout | 5 | 24 | 21 |
+| skew | 15 | 23 | 20 |
+| amp_loop | 5 | 4 | 3 |
+| bandwidth, both configurations | 10 | 4 | 2 |
+| total | | 403 | 331 |
+
+The decks being the same, the 72 minutes between the two runs are not the circuit's: they are time that runs spent waiting for the cores and the memory bus, which the figure counts because it sums wall times.
